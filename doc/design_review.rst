@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, and again later on a
+second reading of the plan and the specification. Each finding below was shown with a failing
+case. The table gives the fix and the test or run that covers it. Where that test comes with a
+part that is not built yet, the entry says so, and the part stands in signoff/pending.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Delta = +0.4 %, VIN = +0.30 V, mode A: the correction is +0.41 LSB, so a 10-bit
+       rounded output never changes for abs(Delta) < 0.26 % and the SNDR row falls to about
+       56 dB with the comparator at its limit.
+     - binding row (SNDR)
+     - DOUT carries two fractional bits (12 bits, quarter LSB') and SNDR is computed on all
+       twelve.
+     - cfcs_correct forms the 12-bit DOUT now. The pytest of the correction on an ideal model
+       and the logic bench's fractional case come with the model and the logic bench (not
+       built yet).
+   * - R2
+     - At full scale the residue reaches the SAR's full range, so any input-referred offset
+       clips a full-scale sine (2 mV gives 57.1 dB).
+     - binding row (SNDR)
+     - The SAR samples on fewer units than it converts with, which leaves over-range codes at
+       both ends (now K = 240, see R11). The SNDR row runs three mismatch samples a corner.
+     - The adc bench converts +-0.49 V in both modes. The SNDR row's samples come with the
+       model (not built yet).
+   * - R3
+     - A full-scale input drives each OTA output to 0.35 V and 0.85 V. The OTA gain falls at
+       the swing ends, the finite-gain error is 0.28 LSB, and the worst settling step is the
+       full 0.5 V differential residue.
+     - margin, binding rows
+     - The OTA is held to 60 dB at 0.25 V a side at slow_cold. The settling bench steps from
+       shorted outputs to a full-scale residue with the SAR load holding the opposite
+       pattern.
+     - ota_gain (gain_swing_db) and settling benches. The model's gain over the swing comes
+       with the model (not built yet).
+   * - R4
+     - A trim level at 0.15 V with a sub-ADC threshold 1.2 sigma away splits D, and the
+       estimate becomes 0.29 Delta.
+     - binding row (trim)
+     - Levels at 0.55 VREF to 0.70 VREF from zero. The procedure refuses a level outside its
+       segment's window and outliers.
+     - The trim procedure and its pytest (threshold moved by 60 mV, level at 0.15 V refused)
+       are not built yet.
+   * - R5
+     - Trim levels whose codes straddle the SAR's major carries keep the carry's mismatch in
+       the estimate, and 75 % of samples miss 0.02 %.
+     - binding row (trim)
+     - At least eight levels a side in steps of 1.125 LSB', away from S = 128, 256 and 384,
+       with the SAR weights of each mismatch sample in the model.
+     - The trim bench at Delta = +-0.25 % and +-0.4 % with SAR mismatch is not built yet.
+   * - R6
+     - The flat extraction of mdac has no OTA input port, so the OTA gain cannot be measured
+       on the extracted core.
+     - binding row cannot run
+     - ota is its own cell inside mdac and is extracted on its own. The gain and stability
+       benches hold the ota cell with its mdac loads.
+     - ota_gain and stb hold the ota cell now (schematic). Its layout is not drawn yet.
+   * - R7
+     - The SAR's top-plate parasitic attenuates the residue by k = 0.9 at the comparator, so
+       0.6 mV there is 0.33 mV at VIN, and the margin at the limit disappears.
+     - margin (SNDR)
+     - The budget divides by k, and the comparator's target is 0.3 mV.
+     - comp_noise bench (an estimate from .noise). The model at the comparator's limit is not
+       built yet.
+   * - R8
+     - At 1.08 V a short transmission gate is nearly off near mid-rail (14 to 96 kohm), and
+       tracking a full-scale sine through it gives 53.8 dB.
+     - binding row (SNDR)
+     - Switches that pass VIN or the residue are sized for on-resistance flat within 2 kohm
+       over 0.35 V to 0.85 V at slow_cold and 1.08 V, with longer channels.
+     - The measured on-resistance is written beside the switches in mdac and sardac. The
+       tracking transient in the model is not built yet.
+   * - R9
+     - After the supply ramp the switched-capacitor CMFB needs 17 conversions to settle when
+       it refreshes once a conversion.
+     - check rows, run time
+     - While RST_N is low the logic alternates phi1 and phi2 every period. The bench holds
+       reset for 20 periods.
+     - The adc bench prints cm_reset_v at every corner.
+   * - R10
+     - A code-density test shows DNL of +1 and -1 near codes 250 and 774 at Delta = +-0.4 %,
+       because the raw code has one-LSB resolution at the segment edges.
+     - stretch
+     - None within a 9-bit backend. The row is a stretch row and is reported as measured.
+     - The model's code-density run is not built yet.
+   * - R11
+     - With K = 248 the largest X is 503.5 against a full scale of 496, so only 8 mV of
+       input-referred offset fits before a full-scale sine clips. A part with 12 mV of offset
+       loses 4 LSB' at one peak and falls to about 54 dB, while three fixed-seed samples can
+       all pass.
+     - binding row (SNDR)
+     - The 16-unit capacitor holds VCM during tracking instead of the 8-unit one, so K = 240.
+       The margin becomes 15.5 codes (16.1 mV at VIN), LSB' = VREF/480 = 1.042 mV, and the
+       quantization noise rises from 291 uV to 301 uV. The trim steps stay at 1.125 LSB'.
+     - sardac, cfcs_correct and the adc bench use K = 240. The SNDR row with injected offsets
+       comes with the model (not built yet).
+   * - R12
+     - Nine DAC bits drive eight binary capacitors and a dummy. Switched in opposite senses on
+       both sides, the dummy has the weight of dac[1], so the ninth trial repeats a decided
+       boundary, S is always even and quantization noise doubles.
+     - binding row (SNDR)
+     - dac0 switches only the positive side's dummy, and the negative side's dummy stays at
+       VREFP during conversion, so the last step is half of dac1's.
+     - sardac. The adc bench's codes show odd S (see the adc bench's run log).
+
+Budgets after R11
+-----------------
+
+Input-referred noise at 85 C: sampling kT/C 141 uV, OTA during amplify 130 uV, SAR DAC kT/C
+70 uV, SAR comparator at its 0.3 mV target 167 uV (with k = 0.9), quantization 301 uV. The
+total is 400 uV, 58.9 dB for a full-scale sine before distortion, and 57.1 dB with the
+comparator at its 0.6 mV limit. These are hand figures from the plan's budget, not from a run.

@@ -1,0 +1,1 @@
+"""Measurement, trim and characterisation code of the ikatrimadc macro."""

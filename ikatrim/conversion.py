@@ -1,0 +1,79 @@
+"""Static conversion error of the whole-macro transistor bench."""
+
+from dataclasses import dataclass
+import math
+import re
+
+SAMPLING_UNITS = 240
+MID_CODE = 512
+
+
+class CaptureError(ValueError):
+    """A bench log that cannot be judged."""
+
+
+@dataclass(frozen=True)
+class Conversion:
+    index: int
+    mode: str
+    vin: float
+    dout: int
+    residue: float
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_CONVERSION = re.compile(
+    rf"^conversion\s+(\d+)\s+([AB])\s+({_NUMBER})\s+(\d+)\s+({_NUMBER})\s*$"
+)
+_VREF = re.compile(rf"^vref_v\s*=\s*({_NUMBER})\s*$")
+
+
+def ideal_code(vin, vref):
+    """Ten-bit code of the plan's transfer, unrounded: 512 + 2 K VIN / VREF."""
+    return MID_CODE + 2 * SAMPLING_UNITS * vin / vref
+
+
+def code_error(conversion, vref):
+    """|DOUT / 4 - ideal| in output LSB'."""
+    return abs(conversion.dout / 4 - ideal_code(conversion.vin, vref))
+
+
+def parse_log(text, expected):
+    """Conversions and VREF from a bench log; any unreadable or missing line fails."""
+    conversions = []
+    vref = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("conversion"):
+            match = _CONVERSION.match(stripped)
+            if not match:
+                raise CaptureError(f"unreadable conversion line: {stripped!r}")
+            index, mode, vin, dout, residue = match.groups()
+            if int(dout) > 4095:
+                raise CaptureError(f"code out of range: {stripped!r}")
+            conversions.append(
+                Conversion(int(index), mode, float(vin), int(dout), float(residue))
+            )
+        elif stripped.startswith("vref_v"):
+            match = _VREF.match(stripped)
+            if not match:
+                raise CaptureError(f"unreadable reference line: {stripped!r}")
+            vref = float(match.group(1))
+
+    if vref is None or not math.isfinite(vref) or vref <= 0:
+        raise CaptureError("no usable vref_v line")
+    indices = sorted(c.index for c in conversions)
+    if indices != list(range(expected)):
+        raise CaptureError(f"expected conversions 0..{expected - 1}, found {indices}")
+    for conversion in conversions:
+        if not (math.isfinite(conversion.vin) and math.isfinite(conversion.residue)):
+            raise CaptureError(f"non-finite value in conversion {conversion.index}")
+    return sorted(conversions, key=lambda c: c.index), vref
+
+
+def worst_code_error(conversions, vref):
+    """Largest code error over the conversions, with the conversion that gives it."""
+    if not conversions:
+        raise CaptureError("no conversions")
+    worst = max(conversions, key=lambda c: code_error(c, vref))
+    return code_error(worst, vref), worst

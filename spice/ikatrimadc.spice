@@ -1,0 +1,34 @@
+.include bias.spice
+.include ota.spice
+.include cmfb.spice
+.include mdac.spice
+.include subcomp.spice
+.include subadc.spice
+.include sarcomp.spice
+.include sardac.spice
+
+.subckt ikatrimadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
++ dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 subclk sarclk cmph cmpl cmpo vdda vssa
+
+xbias vbn vbp vbcm vcmi vdda vssa bias
+
+xmdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 dp dn modeb vbn vbp vbcm
++ vdda vssa mdac
+
+xsubadc vinp vinn vrefp vrefn subclk cmph cmpl vdda vssa subadc
+
+xsardac resp resn topp topn vrefp vrefn vcm trk trke dac8 dac7 dac6 dac5 dac4 dac3 dac2
++ dac1 dac0 vdda vssa sardac
+
+* inputs swapped: high when the residue is above the dac level
+xsarcomp topn topp sarclk cmpo vdda vssa sarcomp
+
+* routing between blocks, about 150 um of metal2 each
+xwvinp vinp vssa cparasitic c=20f
+xwvinn vinn vssa cparasitic c=20f
+xwresp resp vssa cparasitic c=20f
+xwresn resn vssa cparasitic c=20f
+xwvrefp vrefp vssa cparasitic c=30f
+xwvrefn vrefn vssa cparasitic c=30f
+xwvcm vcm vssa cparasitic c=30f
+.ends ikatrimadc

@@ -1,0 +1,70 @@
+import pathlib
+
+import pytest
+
+from ikatrim.conversion import (
+    CaptureError,
+    Conversion,
+    code_error,
+    ideal_code,
+    parse_log,
+    worst_code_error,
+)
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_ideal_code_known_points():
+    assert ideal_code(0.0, 0.5) == pytest.approx(512.0)
+    assert ideal_code(0.25, 0.5) == pytest.approx(752.0)
+    assert ideal_code(-0.25, 0.5) == pytest.approx(272.0)
+
+
+def test_code_error_in_output_lsb():
+    conversion = Conversion(0, "A", 0.30, 3203, 0.1)
+    assert code_error(conversion, 0.5) == pytest.approx(0.75)
+
+
+def test_good_log_gives_known_worst():
+    conversions, vref = parse_log(read("adc_log_good.txt"), 8)
+    assert vref == 0.5
+    assert [c.mode for c in conversions[:2]] == ["A", "B"]
+    worst, where = worst_code_error(conversions, vref)
+    assert worst == pytest.approx(0.75)
+    assert where.index == 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    small = Conversion(0, "A", 0.0, 2049, 0.0)
+    large = Conversion(1, "B", 0.0, 2054, 0.0)
+    worst, where = worst_code_error([small, large][::order], 0.5)
+    assert worst == pytest.approx(1.5)
+    assert where is large
+
+
+def test_truncated_log_fails():
+    with pytest.raises(CaptureError):
+        parse_log(read("adc_log_truncated.txt"), 8)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(CaptureError):
+        parse_log(read("adc_log_garbled.txt"), 8)
+
+
+def test_log_without_reference_fails():
+    text = "\n".join(
+        line for line in read("adc_log_good.txt").splitlines() if "vref_v" not in line
+    )
+    with pytest.raises(CaptureError):
+        parse_log(text, 8)
+
+
+def test_empty_capture_fails():
+    with pytest.raises(CaptureError):
+        worst_code_error([], 0.5)
