@@ -14,7 +14,7 @@ vdd vdda 0 {vdd}
 vss vssa 0 0
 
 * clk high for the operating point, one strobe in the transient
-vclk clk 0 dc {vdd} pulse(0 {vdd} 10n 1n 1n 124n 250n)
+vclk clk 0 dc {vdd} pulse(0 {vdd} 10n 1n 1n {0.5/fclk-1n} {1/fclk})
 
 * inputs at vcm from the top plates' own source, modelled as ideal because their kT/C is budgeted apart
 vcm inn 0 {vcm}

@@ -112,9 +112,11 @@ bres res 0 v = v(resp) - v(resn)
 bcm cm 0 v = (v(resp) + v(resn)) / 2
 
 .option method=gear reltol=1e-4
+.csparam tstop={123.5/fclk}
+.csparam tmax={1/fclk}
 .control
 set num_threads=1
-tran 10n 30.875u 0 250n
+tran 10n $&tstop 0 $&tmax
 let tp = 1 / v(nclk)[0]
 let worst = 0
 let cmlow = 1

@@ -84,6 +84,14 @@ SR latches at a balanced start
    about 30 uA until the first strobe. With the dummy load on qb removed, a latch powers up
    with outp low from a supply ramp. The whole-macro bench starts from a supply ramp.
 
+Common mode during the reset phases
+   In the whole-macro bench at typical the output common mode cycles between about 0.68 V in
+   phi2 and 0.98 V in phi1 while RST_N is low, because each reset phase lasts half a period and
+   the common-mode loop needs about 1.5 periods, and the OTA runs open loop in the half-period
+   gaps. The refresh capacitors still charge during reset, so the first sampling phase after it
+   brings the common mode to 0.595 V within about two periods. The bench prints cm_reset_v as
+   that phase ends, before the first amplify. Longer reset phases remain open.
+
 Logic and co-simulation
 -----------------------
 

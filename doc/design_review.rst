@@ -114,7 +114,8 @@ Findings
      - binding row (SNDR)
      - dac0 switches only the positive side's dummy, and the negative side's dummy stays at
        VREFP during conversion, so the last step is half of dac1's.
-     - sardac. The adc bench's codes show odd S (see the adc bench's run log).
+     - sardac. In the adc bench's typical run of 2026-12-20 the codes of VIN = -0.49 V and
+       VIN = 0.0123 V have odd S (25 and 267).
 
 Budgets after R11
 -----------------

@@ -20,20 +20,32 @@ Feedback Capacitor Switching", IEEE TCAS-II, 2008, Sections II to IV).
 
 ## Results
 
-Figures from the schematic (every analog block on transistors, no layout yet), simulated by
-`make adc` (the whole macro with its RTL) at the typical corner on 2026-12-20.
+Every analog block is on transistors (the kit's sg13_lv devices, cap_cmim and rppd) and the
+whole macro converts with its RTL in ngspice. Nothing is drawn yet, so every figure below is from
+the schematic. The figures were printed by `signoff run signoff/ikatrimadc.toml` in `make test`
+on a clean clone on 2026-12-20. Noise is an estimate from .noise.
 
-| row | figure | limit | typical |
-|---|---|---|---|
-| conversion_typical | largest code error over eight DC inputs, modes A and B alternating | 1 LSB | 0.318 LSB |
-| supply_current | VDDA current, mean over whole conversions | 40 uA | 18.9 uA |
-| (R9) | output common mode before the first amplify | | 0.595 V |
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | 0.318 LSB | 0.332 LSB | 0.316 LSB |
+| supply_current: VDDA, mean over whole conversions | 40 uA (typical) | 18.9 uA | 14.2 uA | 25.2 uA |
+| ota_dc_gain: differential DC gain at the quiescent point | 66 dB | 82.9 dB | 85.5 dB | 74.8 dB |
+| residue_settling: error after 6 periods of amplify, full-scale step | 0.25 mV | 0.0017 mV | 0.0108 mV | 0.0020 mV |
+| stability_differential: phase margin | 60 deg | 70.0 deg | 72.3 deg | 68.9 deg |
+| stability_common_mode: phase margin through the SC CMFB | 45 deg | 82.3 deg | 84.1 deg | 83.3 deg |
+| bias_startup: time to 90 % of the bias current | 10 us | 0.055 us | 0.049 us | 1.50 us |
+| sar_comparator_noise: input-referred, at 85 C | 0.6 mV | 0.165 mV | 0.236 mV | 0.163 mV |
+| output common mode before the first amplify (adc bench) | | 0.595 V | 0.622 V | 0.571 V |
 
-The whole-macro run takes 8 min 42 s of one core at typical (ngspice 45, one thread).
+The rows of the real-number model, the trim, the logic bench and the flow are not built yet and
+stand in signoff/pending with the layouts, the datasheet and the planted faults. Until the ota
+and the mdac are drawn, the rows that the specification sets on the extracted core are met on
+the schematic only. The whole-macro bench took 8 min 42 s of one core at typical when run alone
+with `make adc`.
 
 ## Use
 
-Set up and run the main job, the whole macro converting eight DC inputs in both CFCS modes at
+Set up and run the main job, the whole macro converting eight DC inputs in CFCS modes A and B, alternating, at
 the typical corner on transistors with its RTL:
 
     make setup && make adc
