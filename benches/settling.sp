@@ -107,17 +107,15 @@ vdac dac 0 pwl(0 0 {2*tp} 0 {2*tp+1n} 0 {47.25*tp} 0 {47.25*tp+1n} {vdd}
 xmdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 dp dn modeb vbn vbp vbcm vdda 0 mdac
 xsar resp resn topp topn vrefp vrefn vcm trk trke dac dac dac dac dac dac dac dac dac vdda 0 sardac
 
-vclk nclk 0 {fclk}
 bres res 0 v = v(resp) - v(resn)
 bcm cm 0 v = (v(resp) + v(resn)) / 2
 
 .option method=gear reltol=1e-4
 .csparam tstop={123.5/fclk}
-.csparam tmax={1/fclk}
+.csparam period={1/fclk}
 .control
 set num_threads=1
-tran 10n $&tstop 0 $&tmax
-let tp = 1 / v(nclk)[0]
+tran 10n $&tstop 0 $&period
 let worst = 0
 let cmlow = 1
 let cmhigh = 0
@@ -126,8 +124,8 @@ let k = 0
 foreach start 37 62.5 88 113.5
   let k = k + 1
   set n = $&k
-  let tsample = $start * tp
-  let tfinal = ($start + 10) * tp - 2n
+  let tsample = $start * period
+  let tfinal = ($start + 10) * period - 2n
   meas tran rsample$n find v(res) at = $&tsample
   meas tran rfinal$n find v(res) at = $&tfinal
   meas tran cmsample$n find v(cm) at = $&tsample

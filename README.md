@@ -45,8 +45,8 @@ with `make adc`.
 
 ## Use
 
-Set up and run the main job, the whole macro converting eight DC inputs in CFCS modes A and B, alternating, at
-the typical corner on transistors with its RTL:
+Set up and run the main job, the whole macro on transistors with its RTL converting eight DC
+inputs at the typical corner, alternating between CFCS modes A and B:
 
     make setup && make adc
 
