@@ -93,10 +93,10 @@ Common mode during the reset phases
    that phase ends, before the first amplify. Longer reset phases remain open.
 
 Whole-macro run time
-   The whole-macro bench takes 8 min 42 s alone at typical and 10.3 min to 10.8 min a corner
-   when `make test` runs every bench at once, over the 10-minute aim. rusage shows that the
-   device evaluation of about 480 PSP transistors takes 88 % of the time, and the KLU solver
-   gained nothing. A faster bench needs fewer steps or fewer devices, which remains open.
+   The whole-macro bench takes 8 min 42 s alone at typical and 10.3 min to 11.3 min a corner
+   in two runs of `make test`, which runs every bench at once, over the 10-minute aim. rusage
+   shows that the device evaluation of about 480 PSP transistors takes 88 % of the time, and
+   the KLU solver gained nothing. A faster bench needs fewer steps or fewer devices, which remains open.
 
 Logic and co-simulation
 -----------------------

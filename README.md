@@ -41,8 +41,9 @@ The rows of the real-number model, the trim, the logic bench and the flow are no
 stand in signoff/pending with the layouts, the datasheet and the planted faults. Until the ota
 and the mdac are drawn, the rows that the specification sets on the extracted core are met on
 the schematic only. The whole-macro bench took 8 min 42 s of one core at typical when run alone
-with `make adc`. In `make test`, where every bench and corner runs at once, its three corners took
-10.3 min to 10.8 min each, over the 10-minute aim for one bench run (see the design notes).
+with `make adc`. In two runs of `make test`, where every bench and corner runs at once, its three
+corners took 10.3 min to 11.3 min each, over the 10-minute aim for one bench run (see the design
+notes).
 
 ## Use
 
