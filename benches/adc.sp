@@ -3,8 +3,10 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 .include spice/ikatrimadc.spice
 
 * Without gear, the 1 Tohm node shunts and the tighter reltol, the conversions stop on 'timestep
-* too small' in a comparator's regeneration. The shunts leak 1 pA per volt.
-.option method=gear rshunt=1e12 reltol=5e-4
+* too small' in a comparator's regeneration. The shunts leak 1 pA per volt. ngspice lowers the
+* truncation tolerance to 1 once xspice devices are present, which tripled the timepoints and
+* still stopped at the sub-adc reset, so xtrtol puts back the usual 7.
+.option method=gear rshunt=1e12 reltol=5e-4 xtrtol=7
 
 * timing
 .param tclk={1/fclk}
@@ -20,8 +22,17 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 .param tlast={tfirst+conversions*tframe}
 .param tstop={tlast+3*tclk}
 
-* inputs
-.param vin0=-0.49 vin1=-0.14 vin2=-0.11 vin3=0.0123 vin4=0.11 vin5=0.14 vin6=0.30 vin7=0.49
+* inputs: the bench's own set, or with input_set=1 a second set with four inputs within 3.5 mV
+* of the sub-adc thresholds (+-125 mV), for run time and function away from the first
+.param input_set=0
+.param vin0={input_set > 0.5 ? -0.4613 : -0.49}
+.param vin1={input_set > 0.5 ? -0.1279 : -0.14}
+.param vin2={input_set > 0.5 ? -0.1218 : -0.11}
+.param vin3={input_set > 0.5 ? -0.0377 : 0.0123}
+.param vin4={input_set > 0.5 ? 0.0581 : 0.11}
+.param vin5={input_set > 0.5 ? 0.1223 : 0.14}
+.param vin6={input_set > 0.5 ? 0.1281 : 0.30}
+.param vin7={input_set > 0.5 ? 0.4127 : 0.49}
 
 * Input i is applied 13 periods before the frame of its first conversion starts, in the amplify
 * phase of the conversion before, so it has settled long before its sampling phase at 7.5.
@@ -109,7 +120,7 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .csparam vin7={vin7}
 
 .control
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 20n uic
 
 * no figures from a run that stopped short
 let end_time = time[length(time) - 1]

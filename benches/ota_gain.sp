@@ -49,5 +49,18 @@ if ac2.gain_pos_db < swing
   let swing = ac2.gain_pos_db
 end
 echo "gain_swing_db = $&swing"
+
+* static transfer: the servo finds the differential input that holds each differential output
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  let level = 0.1 * $k - 0.5
+  set level = "$&level"
+  alterparam vod = $level
+  reset
+  op
+  let vod_v = v(outp) - v(outn)
+  let vid_uv = 1e6 * (v(inp) - v(inn))
+  echo "transfer_vod$k = $&vod_v"
+  echo "transfer_vid_uv$k = $&vid_uv"
+end
 .endc
 .end

@@ -3,61 +3,97 @@ ota loop stability in amplify
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cmfb.spice
+.include $ROOT/spice/mdac.spice
 .param injd=0 injc=0 curd=0 curc=0
 
 vdda vdda 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
 vcm vcm 0 {vcm}
-vref ref 0 {vcm}
 vphi1 phi1 0 0
 vphi2 phi2 0 {vdd}
-xbias vbn vbp vbcm vcmi vdda 0 bias
-xdut fp fn opr onr cmc vbn vbp vdda 0 ota
-xcmfb outp outn cmc vcm vbcm phi1 phi2 vdda 0 cmfb
 
-* flip-around network: the positive summing node drives inn. modes a and b swap two equal
-* capacitors, so this one network stands for both
-xc2p sp outp cap_cmim w=12.8u l=12.8u
-xc1p sp ref cap_cmim w=12.8u l=12.8u
-xc2n sn outn cap_cmim w=12.8u l=12.8u
-xc1n sn ref cap_cmim w=12.8u l=12.8u
+* differential loop on the mdac
+* amplify phase of mode a at d = 0 with c1 on vcm (r1z_n low). the feedback switch of c2 is held
+* open (fb2_n high) and the loop is closed through the probe at c2's bottom plates instead. the
+* break leaves that switch out, a transmission gate of about 1 kohm in series with 250 fF whose
+* pole lies near 600 MHz
+xbiasd vbnd vbpd vbcmd vcmid vdda 0 bias
+xmdac vcm vcm resp resn vrefp vrefn vcm vcmid phi1 phi1 phi2 vdda vdda vdda vdda 0
++ vdda vdda vdda vbnd vbpd vbcmd vdda 0 mdac
 
 * sar load: 240 tracking units on each output, 16 on vcm, top plates to vcm through 2 kohm for the
 * sample switch
-xsarp topp outp cap_cmim w=18.4u l=18.4u
+xsarp topp resp cap_cmim w=18.4u l=18.4u
 xsarq topp vcm cap_cmim w=4.6u l=4.6u
 xtopp topp vcm 0 rppd w=1u l=8u b=0
-xsarn topn outn cap_cmim w=18.4u l=18.4u
+xsarn topn resn cap_cmim w=18.4u l=18.4u
 xsarm topn vcm cap_cmim w=4.6u l=4.6u
 xtopn topn vcm 0 rppd w=1u l=8u b=0
 
-* loop breaks: 0 V probes carry the tian injections, differential at the inputs and common mode at
-* the outputs, where the cmfb path and the path through c2 and the input pair meet
-vprp fn sp dc 0 ac {injd}
-vprn fp sn dc 0 ac {-injd}
-iinp 0 fn dc 0 ac {curd}
-iinn 0 fp dc 0 ac {-curd}
+* tian probes between the outputs and c2's bottom plates
+vprp xmdac.b2p resp dc 0 ac {injd}
+vprn xmdac.b2n resn dc 0 ac {-injd}
+iinp 0 xmdac.b2p dc 0 ac {curd}
+iinn 0 xmdac.b2n dc 0 ac {-curd}
+
+* dc servos through inductors that are open at the test frequencies
+ecmid cmid 0 vcmid 0 1
+bdiffd edd 0 v = v(resp) - v(resn)
+rdiffd edd fdd 1e12
+cdiffd fdd 0 1
+esrvpd spd cmid fdd 0 0.5
+esrvnd snd cmid fdd 0 -0.5
+lsrvpd spd xmdac.sp 1e9
+lsrvnd snd xmdac.sn 1e9
+bcmd ecd 0 v = (v(resp) + v(resn)) / 2 - {vcm}
+rcmd ecd fcd 1e12
+ccmd fcd 0 1
+ecmcd cmcd vbcmd fcd 0 100
+lcmcd cmcd xmdac.cmc 1e9
+
+* common-mode loop on the ota and cmfb alone
+* its break must split the outputs between the cmfb path and the path through c2 and the input
+* pair, which share the cmc net inside the mdac, so this loop keeps lumped capacitors for c1, c2
+* and the sar load
+xbiasc vbnc vbpc vbcmc vcmic vdda 0 bias
+xdut sn sp opr onr cmc vbnc vbpc vdda 0 ota
+xcmfb outp outn cmc vcm vbcmc phi1 phi2 vdda 0 cmfb
+xc2p sp outp cap_cmim w=12.8u l=12.8u
+xc1p sp vcm cap_cmim w=12.8u l=12.8u
+xc2n sn outn cap_cmim w=12.8u l=12.8u
+xc1n sn vcm cap_cmim w=12.8u l=12.8u
+xsaro topo outp cap_cmim w=18.4u l=18.4u
+xsarr topo vcm cap_cmim w=4.6u l=4.6u
+xtopo topo vcm 0 rppd w=1u l=8u b=0
+xsars tops outn cap_cmim w=18.4u l=18.4u
+xsart tops vcm cap_cmim w=4.6u l=4.6u
+xtops tops vcm 0 rppd w=1u l=8u b=0
+
 vprop outp opr dc 0 ac {injc}
 vpron outn onr dc 0 ac {injc}
 iinop 0 outp dc 0 ac {curc}
 iinon 0 outn dc 0 ac {curc}
 
-* dc servos through inductors that are open at the test frequencies
-ecmi cmi 0 vcmi 0 1
-bdiff ed 0 v = v(outp) - v(outn)
-rdiff ed fd 1e12
-cdiff fd 0 1
-esrvp sp0 cmi fd 0 0.5
-esrvn sn0 cmi fd 0 -0.5
-lsrvp sp0 sp 1e9
-lsrvn sn0 sn 1e9
-bcm ec 0 v = (v(outp) + v(outn)) / 2 - {vcm}
-rcm ec fc 1e12
-ccm fc 0 1
-ecmc cmc0 vbcm fc 0 100
-lcmc cmc0 cmc 1e9
+ecmic cmic 0 vcmic 0 1
+bdiffc edc 0 v = v(outp) - v(outn)
+rdiffc edc fdc 1e12
+cdiffc fdc 0 1
+esrvpc spc cmic fdc 0 0.5
+esrvnc snc cmic fdc 0 -0.5
+lsrvpc spc sp 1e9
+lsrvnc snc sn 1e9
+bcmc ecc 0 v = (v(outp) + v(outn)) / 2 - {vcm}
+rcmc ecc fcc 1e12
+ccmc fcc 0 1
+ecmcc cmcc vbcmc fcc 0 100
+lcmcc cmcc cmc 1e9
 
-* the servoed operating point needs a start near the balanced outputs at slow_cold
-.nodeset v(outp)={vcm} v(outn)={vcm} v(opr)={vcm} v(onr)={vcm}
+* the servoed operating point needs a start near the balanced outputs, the summing nodes and cmc,
+* else gmin and source stepping fail on the extracted cells. no nodeset is put on a net that a
+* probe ties to another, because ngspice then leaves microvolts across the 0 V source
+.nodeset v(resp)={vcm} v(resn)={vcm} v(xmdac.sp)={vcm-0.05} v(xmdac.sn)={vcm-0.05} v(xmdac.cmc)={vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm} v(sp)={vcm-0.05} v(sn)={vcm-0.05} v(cmc)={vcm}
 
 .control
 set num_threads=1
@@ -65,7 +101,7 @@ set num_threads=1
 alterparam injd = 1
 reset
 ac dec 40 1e3 1e9
-let tv = -(v(sp) - v(sn)) / (v(fn) - v(fp))
+let tv = -(v(resp) - v(resn)) / (v(xmdac.b2p) - v(xmdac.b2n))
 alterparam injd = 0
 alterparam curd = 1
 reset

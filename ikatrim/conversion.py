@@ -77,3 +77,13 @@ def worst_code_error(conversions, vref):
         raise CaptureError("no conversions")
     worst = max(conversions, key=lambda c: code_error(c, vref))
     return code_error(worst, vref), worst
+
+
+def offset_removed_errors(conversions, vref):
+    """Mean code error (the sample's offset, signed) and the largest error left once it is removed."""
+    if not conversions:
+        raise CaptureError("no conversions")
+    errors = [c.dout / 4 - ideal_code(c.vin, vref) for c in conversions]
+    offset = sum(errors) / len(errors)
+    worst = max(range(len(conversions)), key=lambda i: abs(errors[i] - offset))
+    return offset, abs(errors[worst] - offset), conversions[worst]

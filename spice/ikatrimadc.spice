@@ -1,6 +1,7 @@
 .include bias.spice
 .include ota.spice
 .include cmfb.spice
+.include steer.spice
 .include mdac.spice
 .include subcomp.spice
 .include subadc.spice
@@ -12,8 +13,10 @@
 
 xbias vbn vbp vbcm vcmi vdda vssa bias
 
-xmdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 dp dn modeb vbn vbp vbcm
-+ vdda vssa mdac
+xsteer phi2 dp dn modeb fb2_n fb1_n r1p_n r1n_n r1z_n r2p_n r2n_n r2z_n vdda vssa steer
+
+xmdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 fb2_n fb1_n r1p_n r1n_n r1z_n
++ r2p_n r2n_n r2z_n vbn vbp vbcm vdda vssa mdac
 
 xsubadc vinp vinn vrefp vrefn subclk cmph cmpl vdda vssa subadc
 
@@ -22,6 +25,16 @@ xsardac resp resn topp topn vrefp vrefn vcm trk trke dac8 dac7 dac6 dac5 dac4 da
 
 * inputs swapped: high when the residue is above the dac level
 xsarcomp topn topp sarclk cmpo vdda vssa sarcomp
+
+* steering lines beside the mdac, about 30 um each
+xwfb2 fb2_n vssa cparasitic c=6f
+xwfb1 fb1_n vssa cparasitic c=6f
+xwr1p r1p_n vssa cparasitic c=6f
+xwr1n r1n_n vssa cparasitic c=6f
+xwr1z r1z_n vssa cparasitic c=6f
+xwr2p r2p_n vssa cparasitic c=6f
+xwr2n r2n_n vssa cparasitic c=6f
+xwr2z r2z_n vssa cparasitic c=6f
 
 * routing between blocks, about 150 um of metal2 each
 xwvinp vinp vssa cparasitic c=20f

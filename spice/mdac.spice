@@ -1,9 +1,11 @@
-.subckt mdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 dp dn modeb vbn vbp vbcm vdda vssa
+.subckt mdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 fb2_n fb1_n r1p_n r1n_n r1z_n
++ r2p_n r2n_n r2z_n vbn vbp vbcm vdda vssa
 
 xamp sn sp resp resn cmc vbn vbp vdda vssa ota $ flip-around: the positive summing node drives inn
 xcmfb resp resn cmc vcm vbcm phi1 phi2 vdda vssa cmfb
 
-* c1 and c2, four separate units each so that their mismatch draws are independent
+* c1 and c2, four separate units each so that their mismatch draws are independent. the drawn
+* array also holds a ring of dummy units with both plates on vssa, which lvs drops as shorted
 xc1p0 sp b1p cap_cmim w=6.4u l=6.4u $ 62.5 fF, top plate on the summing node
 xc1p1 sp b1p cap_cmim w=6.4u l=6.4u
 xc1p2 sp b1p cap_cmim w=6.4u l=6.4u
@@ -31,73 +33,41 @@ xde1ap e1b phi1e vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xde1bn e1t e1b vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xde1bp e1t e1b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
-* steering decode: in phi2, mode a puts c2 in feedback and c1 on d vref, mode b swaps them
-xdmbn mb modeb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdmbp mb modeb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdnzp0 dnzs0 dp vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdnzp1 nz dn dnzs0 vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdnzn0 nz dp vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdnzn1 nz dn vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-xdsan0 dsas0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdsan1 sab mb dsas0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdsap0 sab phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdsap1 sab mb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdsain sat sab vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xdsaip sat sab vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xdsbn0 dsbs0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdsbn1 sbb modeb dsbs0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdsbp0 sbb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdsbp1 sbb modeb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdsbin sbt sbb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-xdsbip sbt sbb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xdapn0 daps0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdapn1 daps1 mb daps0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdapn2 rapb dp daps1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdapp0 rapb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdapp1 rapb mb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdapp2 rapb dp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdapin rapt rapb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdapip rapt rapb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xdann0 dans0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdann1 dans1 mb dans0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdann2 ranb dn dans1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdanp0 ranb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdanp1 ranb mb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdanp2 ranb dn vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdanin rant ranb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdanip rant ranb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xdazn0 dazs0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdazn1 dazs1 mb dazs0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdazn2 razb nz dazs1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdazp0 razb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdazp1 razb mb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdazp2 razb nz vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdazin razt razb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdazip razt razb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xdbpn0 dbps0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbpn1 dbps1 modeb dbps0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbpn2 rbpb dp dbps1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbpp0 rbpb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbpp1 rbpb modeb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbpp2 rbpb dp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbpin rbpt rbpb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdbpip rbpt rbpb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xdbnn0 dbns0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbnn1 dbns1 modeb dbns0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbnn2 rbnb dn dbns1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbnp0 rbnb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbnp1 rbnb modeb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbnp2 rbnb dn vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbnin rbnt rbnb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdbnip rbnt rbnb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xdbzn0 dbzs0 phi2 vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbzn1 dbzs1 modeb dbzs0 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbzn2 rbzb nz dbzs1 vssa sg13_lv_nmos w=0.6u l=0.13u ng=1
-xdbzp0 rbzb phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbzp1 rbzb modeb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbzp2 rbzb nz vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xdbzin rbzt rbzb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdbzip rbzt rbzb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* switch gate drivers
+* the steering decode arrives active low from its own cell; the first inverter drives the nmos
+* gates and the second the pmos gates
+xfa1n sat fb2_n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ four 4/0.5 nmos gates
+xfa1p sat fb2_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xfa2n sab sat vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ four 16/0.5 pmos gates, about 0.3 pF
+xfa2p sab sat vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xfb1n sbt fb1_n vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xfb1p sbt fb1_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xfb2n sbb sbt vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xfb2p sbb sbt vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xrap1n rapt r1p_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ two 1/0.5 nmos gates
+xrap1p rapt r1p_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrap2n rapb rapt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ two 4/0.5 pmos gates
+xrap2p rapb rapt vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xran1n rant r1n_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xran1p rant r1n_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xran2n ranb rant vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xran2p ranb rant vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xraz1n razt r1z_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xraz1p razt r1z_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xraz2n razb razt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xraz2p razb razt vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbp1n rbpt r2p_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbp1p rbpt r2p_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbp2n rbpb rbpt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbp2p rbpb rbpt vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbn1n rbnt r2n_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbn1p rbnt r2n_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbn2n rbnb rbnt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbn2p rbnb rbnt vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbz1n rbzt r2z_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbz1p rbzt r2z_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xrbz2n rbzb rbzt vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrbz2p rbzb rbzt vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input and residue switches
 * 0.5 um channels have a lower threshold than minimum length. on-resistance measured at slow_cold
@@ -153,12 +123,4 @@ xssnp sn e1b vcmi vdda sg13_lv_pmos w=4u l=0.5u ng=1
 xsoutn resp p1t resn vssa sg13_lv_nmos w=4u l=0.5u ng=1
 xsoutp resp p1b resn vdda sg13_lv_pmos w=16u l=0.5u ng=1
 
-* wire loads, estimated at 0.2 fF per um of metal2 or metal3 over substrate
-xwsp sp vssa cparasitic c=8f $ summing node, 40 um across the capacitor array to the ota
-xwsn sn vssa cparasitic c=8f
-xwrp resp vssa cparasitic c=40f $ residue, 200 um to the sar array
-xwrn resn vssa cparasitic c=40f
-xwvp vrefp vssa cparasitic c=30f $ reference lines, 150 um along the switch row
-xwvn vrefn vssa cparasitic c=30f
-xwvc vcm vssa cparasitic c=30f
 .ends mdac

@@ -41,13 +41,17 @@ xtoppn topn trkeb vcm vdda sg13_lv_pmos w=6u l=0.4u ng=2
 
 * bit 8, 128 units a side
 xnand8n1 nandmid8 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand8n2 gp8 dac8 nandmid8 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand8n2 nandlow8 dac8 nandmid8 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand8n3 gp8 gnb8 nandlow8 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand8p1 gp8 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand8p2 gp8 dac8 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand8p3 gp8 gnb8 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor8n1 gn8 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor8n2 gn8 dac8 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor8n3 gn8 gpb8 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor8p1 normid8 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor8p2 gn8 dac8 normid8 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor8p2 norlow8 dac8 normid8 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor8p3 gn8 gpb8 norlow8 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp8n gpb8 gp8 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp8p gpb8 gp8 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn8n gnb8 gn8 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -319,13 +323,17 @@ xcn8_127 topn botn8 cap_cmim w=1.14u l=1.14u
 
 * bit 7, 64 units a side
 xnand7n1 nandmid7 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand7n2 gp7 dac7 nandmid7 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand7n2 nandlow7 dac7 nandmid7 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand7n3 gp7 gnb7 nandlow7 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand7p1 gp7 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand7p2 gp7 dac7 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand7p3 gp7 gnb7 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor7n1 gn7 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor7n2 gn7 dac7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor7n3 gn7 gpb7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor7p1 normid7 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor7p2 gn7 dac7 normid7 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor7p2 norlow7 dac7 normid7 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor7p3 gn7 gpb7 norlow7 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp7n gpb7 gp7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp7p gpb7 gp7 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn7n gnb7 gn7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -469,13 +477,17 @@ xcn7_63 topn botn7 cap_cmim w=1.14u l=1.14u
 
 * bit 6, 32 units a side
 xnand6n1 nandmid6 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand6n2 gp6 dac6 nandmid6 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand6n2 nandlow6 dac6 nandmid6 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand6n3 gp6 gnb6 nandlow6 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand6p1 gp6 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand6p2 gp6 dac6 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand6p3 gp6 gnb6 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor6n1 gn6 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor6n2 gn6 dac6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor6n3 gn6 gpb6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor6p1 normid6 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor6p2 gn6 dac6 normid6 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor6p2 norlow6 dac6 normid6 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor6p3 gn6 gpb6 norlow6 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp6n gpb6 gp6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp6p gpb6 gp6 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn6n gnb6 gn6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -555,13 +567,17 @@ xcn6_31 topn botn6 cap_cmim w=1.14u l=1.14u
 
 * bit 5, 16 units a side
 xnand5n1 nandmid5 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand5n2 gp5 dac5 nandmid5 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand5n2 nandlow5 dac5 nandmid5 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand5n3 gp5 gnb5 nandlow5 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand5p1 gp5 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand5p2 gp5 dac5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand5p3 gp5 gnb5 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor5n1 gn5 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor5n2 gn5 dac5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor5n3 gn5 gpb5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor5p1 normid5 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor5p2 gn5 dac5 normid5 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor5p2 norlow5 dac5 normid5 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor5p3 gn5 gpb5 norlow5 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp5n gpb5 gp5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp5p gpb5 gp5 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn5n gnb5 gn5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -609,13 +625,17 @@ xcn5_15 topn botn5 cap_cmim w=1.14u l=1.14u
 
 * bit 4, 8 units a side
 xnand4n1 nandmid4 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand4n2 gp4 dac4 nandmid4 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand4n2 nandlow4 dac4 nandmid4 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand4n3 gp4 gnb4 nandlow4 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand4p1 gp4 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand4p2 gp4 dac4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand4p3 gp4 gnb4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor4n1 gn4 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor4n2 gn4 dac4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor4n3 gn4 gpb4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor4p1 normid4 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor4p2 gn4 dac4 normid4 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor4p2 norlow4 dac4 normid4 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor4p3 gn4 gpb4 norlow4 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp4n gpb4 gp4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp4p gpb4 gp4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn4n gnb4 gn4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -647,13 +667,17 @@ xcn4_7 topn botn4 cap_cmim w=1.14u l=1.14u
 
 * bit 3, 4 units a side
 xnand3n1 nandmid3 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand3n2 gp3 dac3 nandmid3 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand3n2 nandlow3 dac3 nandmid3 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand3n3 gp3 gnb3 nandlow3 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand3p1 gp3 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand3p2 gp3 dac3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand3p3 gp3 gnb3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor3n1 gn3 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor3n2 gn3 dac3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor3n3 gn3 gpb3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor3p1 normid3 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor3p2 gn3 dac3 normid3 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor3p2 norlow3 dac3 normid3 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor3p3 gn3 gpb3 norlow3 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp3n gpb3 gp3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp3p gpb3 gp3 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn3n gnb3 gn3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -677,13 +701,17 @@ xcn3_3 topn botn3 cap_cmim w=1.14u l=1.14u
 
 * bit 2, 2 units a side
 xnand2n1 nandmid2 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand2n2 gp2 dac2 nandmid2 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand2n2 nandlow2 dac2 nandmid2 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand2n3 gp2 gnb2 nandlow2 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand2p1 gp2 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand2p2 gp2 dac2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand2p3 gp2 gnb2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor2n1 gn2 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor2n2 gn2 dac2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor2n3 gn2 gpb2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor2p1 normid2 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor2p2 gn2 dac2 normid2 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor2p2 norlow2 dac2 normid2 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor2p3 gn2 gpb2 norlow2 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp2n gpb2 gp2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp2p gpb2 gp2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn2n gnb2 gn2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -703,13 +731,17 @@ xcn2_1 topn botn2 cap_cmim w=1.14u l=1.14u
 
 * bit 1, one unit a side
 xnand1n1 nandmid1 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand1n2 gp1 dac1 nandmid1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand1n2 nandlow1 dac1 nandmid1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand1n3 gp1 gnb1 nandlow1 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand1p1 gp1 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand1p2 gp1 dac1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand1p3 gp1 gnb1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor1n1 gn1 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor1n2 gn1 dac1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor1n3 gn1 gpb1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor1p1 normid1 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor1p2 gn1 dac1 normid1 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor1p2 norlow1 dac1 normid1 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor1p3 gn1 gpb1 norlow1 vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvp1n gpb1 gp1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp1p gpb1 gp1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn1n gnb1 gn1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -727,13 +759,21 @@ xcn1_0 topn botn1 cap_cmim w=1.14u l=1.14u
 
 * dummy unit, dac0 on the positive side only, the negative side held at vrefp
 xnand0n1 nandmid0 refon vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnand0n2 gp0 dac0 nandmid0 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand0n2 nandlow0 dac0 nandmid0 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnand0n3 gp0 gnb0 nandlow0 vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefp side waits for the vrefn switch to open
 xnand0p1 gp0 refon vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnand0p2 gp0 dac0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnand0p3 gp0 gnb0 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnor0n1 gn0 refoff vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnor0n2 gn0 dac0 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnor0n3 gn0 gpb0 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ vrefn side waits for the vrefp switch to open
 xnor0p1 normid0 refoff vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xnor0p2 gn0 dac0 normid0 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor0p2 norlow0 dac0 normid0 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xnor0p3 gn0 gpb0 norlow0 vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xinvp0n gpb0 gp0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 $ interlock only
+xinvp0p gpb0 gp0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xinvn0n gnb0 gn0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+xinvn0p gnb0 gn0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 xtrkpdn botpd ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
 xtrkpdp botpd tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
 xtrkndn botnd ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2

@@ -7,6 +7,7 @@ from ikatrim.conversion import (
     Conversion,
     code_error,
     ideal_code,
+    offset_removed_errors,
     parse_log,
     worst_code_error,
 )
@@ -68,3 +69,33 @@ def test_log_without_reference_fails():
 def test_empty_capture_fails():
     with pytest.raises(CaptureError):
         worst_code_error([], 0.5)
+
+
+def test_offset_removed_known_case():
+    # errors of +3.0, +3.5 and +2.5 LSB': offset +3.0, largest residue 0.5 at the second
+    conversions = [
+        Conversion(0, "A", 0.0, 4 * 515, 0.0),
+        Conversion(1, "B", 0.25, 4 * 755 + 2, 0.0),
+        Conversion(2, "A", -0.25, 4 * 274 + 2, 0.0),
+    ]
+    offset, worst, where = offset_removed_errors(conversions, 0.5)
+    assert offset == pytest.approx(3.0)
+    assert worst == pytest.approx(0.5)
+    assert where.index == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_removed_sign_and_order(order):
+    # errors of -2.0 and -4.0 LSB': offset -3.0, residues equal, so either conversion is the worst
+    conversions = [
+        Conversion(0, "A", 0.0, 4 * 510, 0.0),
+        Conversion(1, "B", 0.0, 4 * 508, 0.0),
+    ][::order]
+    offset, worst, _ = offset_removed_errors(conversions, 0.5)
+    assert offset == pytest.approx(-3.0)
+    assert worst == pytest.approx(1.0)
+
+
+def test_offset_removed_empty_fails():
+    with pytest.raises(CaptureError):
+        offset_removed_errors([], 0.5)
