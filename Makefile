@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := signoff/ikatrimadc.limits.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: setup cosim adc test pytest signoff pending clean
+.PHONY: setup cosim adc adc-inputs adc-mismatch test pytest signoff pending clean layout layout-png crossed
 
 setup: $(VENV)/.done cosim
 
@@ -14,7 +14,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # the whole macro converting at typical
-adc: setup
+adc: setup layout
 	signoff sim signoff/ikatrimadc.toml adc --corner typical
 
 test: setup pytest signoff
@@ -22,8 +22,13 @@ test: setup pytest signoff
 pytest: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
 
-signoff: setup pending
-	@set -e; for config in $(RUNS); do signoff run $$config; done
+# The configurations run side by side, each printing its report when it ends, so the short
+# analog ones finish within the models configuration's run.
+signoff: setup layout pending
+	@$(MAKE) --no-print-directory --keep-going --output-sync=target -j $(words $(RUNS)) $(RUNS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -37,6 +42,28 @@ cosim: build/cosim/ikatrimadc_cosim.vvp
 build/cosim/ikatrimadc_cosim.vvp: $(RTL) tb/ikatrimadc_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s ikatrimadc_cosim -o $@ $^
+
+# ota, cmfb and mdac from the kit's pcells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+# the whole macro with the deck's second set of eight inputs, four of them near the sub-adc
+# thresholds, for function and run time away from the bench's own set
+adc-inputs: setup layout
+	signoff sim signoff/ikatrimadc.toml adc --corner typical --at input_set=1 --out build/adc_inputs
+
+# the whole macro at three mismatch samples, recorded in doc/adc_mismatch.rst
+adc-mismatch: setup layout
+	-signoff sim signoff/ikatrimadc.toml adc --corner typical --samples 3
+	$(VENV)/bin/python benches/adc_mismatch.py
+
+# crossings of process, supply and temperature outside ci, recorded in doc/crossed_corners.rst
+crossed:
+	crossed/run.sh
 
 clean:
 	rm -rf build

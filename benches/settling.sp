@@ -56,7 +56,9 @@ xsar resp resn topp topn vrefp vrefn vcm trk trke dac dac dac dac dac dac dac da
 bres res 0 v = v(resp) - v(resn)
 bcm cm 0 v = (v(resp) + v(resn)) / 2
 
-.option method=gear reltol=1e-4
+* the 1 Tohm node shunts carry the run through ff at -40 C and 1.32 V, where it stopped on
+* 'timestep too small' at vbn
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam tstop={123.5/fclk}
 .csparam period={1/fclk}
 .control

@@ -38,6 +38,14 @@ stb bench operating point at slow_cold
    The operating point of the stability deck failed after the common-mode pair changed. A
    .nodeset of the outputs to VCM fixed it.
 
+stb bench operating point with the drawn cells
+   With the extracted ota and cmfb the operating point failed again at slow_cold (gmin
+   stepping, source stepping and the transient start all failed), and once the differential
+   loop moved onto an mdac instance typical fell back to the transient start, which left the
+   servos unsettled. Nodesets on the summing nodes (VCM - 0.05 V) and on cmc (VCM) let the
+   operating point converge by dynamic gmin stepping at every corner. A nodeset on a net that
+   a 0 V probe ties to another left 1.2 uV across the probe, so no probed net carries one.
+
 A false crossing in the common-mode loop at fast_hot
    Leakage on cmc made the common-mode loop gain rise through 0 dB near 3 kHz, and the first
    crossing was taken. The deck takes the last falling crossing.
@@ -71,13 +79,61 @@ Sub-ADC thresholds at +-90 mV
 
 Sub-ADC reset kick at the sampling instant
    The comparators' reset at 15.5 T put 12 mV to 15 mV of common mode and 3.5 mV of
-   difference on VIN just as it was sampled. The reset now follows the clock's fall by about
-   10 ns (a NOR of the clock and a delayed copy).
+   difference on VIN just as it was sampled. The reset was moved about 10 ns past the clock's
+   fall by a NOR of the clock and a copy delayed by two slow inverters.
+
+Sub-ADC delay line kicked above the supply
+   With the extracted mdac the whole-macro run stopped at fast_hot with 'timestep too small'
+   12 ns after the sub-ADC strobe fell. The delayed clock, a node driven by a 0.3/4 um
+   inverter, had been kicked to 1.44 V (0.12 V above VDDA) through the NOR's gate and then
+   fell 0.65 V within a few steps. The delay line is gone. The logic holds the sub-ADC clock
+   high until 16.0 T, when phi1 falls half a period after the input is sampled, and each
+   comparator has a plain two-inverter clock buffer.
 
 Tracking switches of the SAR DAC
    Minimum-length transmission gates measured 1.9 kohm to 18 kohm over 0.35 V to 0.85 V at
    slow_cold and 1.08 V. With L = 0.4 um (NMOS 5 um, PMOS 15 um) they measure 0.61 kohm to
    2.40 kohm.
+
+Comparator noise off balance under mismatch
+   Each mismatch sample's offset unbalanced the latch at VIN = 0, so the noise deck refused
+   every sample. A secant search in the operating point (alterparam and reset keep the
+   sample's mismatch) finds the balancing input, and .noise runs there. The nominal figures
+   did not move.
+
+Comparator noise deck at ff, 1.32 V and 85 C
+   With the trapezoidal method the transient stopped on 'timestep too small' 0.2 ns after its
+   start. The deck uses gear and starts from its own operating point with clk low.
+
+Sub-ADC thresholds that followed the time step
+   With the trapezoidal method the measured threshold moved by up to 8 mV between 1 ns and
+   5 ns steps. gear with reltol = 1e-4 matches a 0.2 ns trapezoidal run.
+
+SAR comparator strobed at its trip point
+   One strobe close to the trip point stopped on 'timestep too small' (offset deck, sample
+   7). 1 Tohm node shunts fixed it and give the same trip point from 0.1 ns to 2 ns steps.
+
+A bounds check that read nothing
+   A .meas result from an earlier transient is gone after the next one, so a check in the
+   offset deck read an empty value and passed. Such values are kept in set variables.
+
+Capacitor bench reaching the summing node through the OTA
+   Driving C2 from the OTA outputs also reached the summing node through the OTA (0.77 fF),
+   which gave a false Delta of 0.31 %. Each capacitor is driven from a reference instead, C1
+   in mode A and C2 in mode B.
+
+MDAC offset deck run time
+   With the whole SAR DAC as load a run took about 3 min. A cap_cmim load of the same value
+   and 10 reset periods take 30 s at slow_cold and move the offset by under 3 uV.
+
+Start-up time without its prefix
+   A start-up time of 0.5 ns after the ramp was refused by the sign-off command as a figure
+   that seems to lack its unit prefix. The figure's resolution is one print step.
+
+Settling deck at ff, -40 C and 1.32 V
+   The crossed-corner run stopped on 'timestep too small' at vbn at 14.1 us. The same deck to
+   another stop time passed that point, so it was numerical. With 1 Tohm node shunts it
+   passes with an error of 0.0032 mV.
 
 SR latches at a balanced start
    Started from a DC operating point, the comparators' output latches sat at mid-rail and drew
@@ -93,10 +149,64 @@ Common mode during the reset phases
    that phase ends, before the first amplify. Longer reset phases remain open.
 
 Whole-macro run time
-   The whole-macro bench takes 8 min 42 s alone at typical and 10.3 min to 11.3 min a corner
-   in two runs of `make test`, which runs every bench at once, over the 10-minute aim. rusage
-   shows that the device evaluation of about 480 PSP transistors takes 88 % of the time, and
-   the KLU solver gained nothing. A faster bench needs fewer steps or fewer devices, which remains open.
+   The whole-macro bench took 8 min 42 s alone at typical and 10.3 min to 11.3 min a corner
+   in two runs of `make test`, which runs every bench at once, over the 10-minute aim. Another
+   set of eight inputs took about twice as long. rusage shows that the device evaluation of
+   the PSP transistors takes 88 % of the time, and the KLU solver gained nothing. ngspice
+   lowers the truncation tolerance trtol from 7 to 1 as soon as XSPICE devices are present,
+   which makes the local truncation error test seven times stricter around every comparator
+   decision, and the cost then depends on how close the decisions are. With xtrtol = 7 and a
+   largest step of 20 ns (it was 5 ns) the bench's own inputs took 82,505 Newton iterations
+   and a second set with four inputs within 3.5 mV of the sub-ADC thresholds took 81,761,
+   in hand runs at typical with the same netlist. Against a run with the 5 ns step the
+   residues moved by less than 5 uV, and the codes of two inputs moved by one LSB', which
+   leaves every code error under 0.75 LSB'.
+
+Whole-macro run stopped at the sub-ADC reset
+   After the SAR DAC bits got their interlock, the bench stopped at 12.886 us at typical with
+   'timestep too small', 11 ns after the sub-ADC strobe fell, where the comparators' delayed
+   reset starts. The same netlist with the old SAR DAC ran through. With xtrtol = 7 (see
+   above) both ran through at typical, and the delay line was later removed (see Sub-ADC
+   delay line kicked above the supply).
+
+Drawn core
+----------
+
+Rows too close
+   In the first ota the gate poly and contacts of one row came within 0.06 um of the next
+   row's substrate tie (Gat.d, Cnt.e, M1.b, M1.e). Rows are spaced by the widest device plus
+   3 um.
+
+Via pads notching Metal2
+   Via pads wider than the 0.2 um tracks broke M2.b. Vias on tracks and spines are bare cuts,
+   with the wire as their enclosure.
+
+Minimum metal area
+   Single-finger gate bars, short segments, a 0.3 um device's contact and isolated via pads
+   were under the minimum area (M1.d to M4.d). Minimum lengths are enforced and pads grow to
+   the minimum area.
+
+Narrow TopMetal1 joint
+   A 0.45 um overlap between a capacitor's top-plate arm and its plate left a joint narrower
+   than TM1.a allows. The overlap is at least 1.64 um both ways.
+
+Dummy transistors not dropped by LVS
+   Dummies with the gate on a rail failed LVS. They tie gate, source and drain together, so
+   the LVS drops them as shorted devices and the schematic does not carry them. The 32 dummy
+   capacitors of the mdac have both plates on vssa and are dropped the same way.
+
+Gate line beside the summing node
+   The first summing-node route of the mdac ran 0.3 um beside a pmos gate line (rbzb) for
+   34 um, 4.3 fF to sp against 1.4 fF to sn, which would have kicked a mode- and D-dependent
+   offset of several mV into the residue. Both summing nodes now run on one level over a vssa
+   shield and cross only in their last 2 um.
+
+Residue line beside the summing node
+   4.5 fF from the residue line to the sp drop acted as extra feedback capacitance, and the
+   extracted full-scale residue was 0.4925 V against 0.49975 V on the schematic at typical
+   (-1.5 %). The channels beside the ota were reordered with the drop outermost, which leaves
+   0.23 fF. phi1 (0.48 fF to sp on one side only) moved inward, and vcm, vssa and vdda got
+   mirrored stubs on the n side so that both summing nodes see the same wiring.
 
 Logic and co-simulation
 -----------------------

@@ -116,6 +116,79 @@ Findings
        VREFP during conversion, so the last step is half of dac1's.
      - sardac. In the adc bench's typical run of 2026-12-20 the codes of VIN = -0.49 V and
        VIN = 0.0123 V have odd S (25 and 267).
+   * - R13
+     - Under any mismatch sample the comparator-noise deck stopped with "the latch settled
+       off balance", because it linearised at VIN = 0 and the sample's offset unbalanced the
+       latch.
+     - check cannot run
+     - The deck searches the input difference that balances the latch in the operating point
+       itself (a secant search with alterparam and reset, which keep the sample's mismatch)
+       and runs .noise there.
+     - comp_noise, with the rows sar_comparator_noise_mismatch (8 samples at typical) and
+       sar_comparator_noise_mismatch_corners (3 a corner), at 85 C.
+   * - R14
+     - The stability deck held the ota with lumped capacitors, so the drawn core's
+       summing-node parasitic and output wiring never reached a phase margin.
+     - binding rows judged without the layout
+     - The differential loop is measured on an mdac instance in its amplify phase, broken at
+       C2's bottom plates (the feedback switch held open, the loop closed through the probe).
+       With the mdac's layout key the deck holds its extraction. The common-mode loop stays
+       on the drawn ota and cmfb, because its break point (cmc) is one net inside mdac. The
+       settling bench prints the overshoot of the full-scale step.
+     - stb (pm_dm_deg) and settling (overshoot_mv) at every corner, on the extracted core.
+   * - R15, R22
+     - The whole-macro bench took 651 s a corner in a clean-clone CI, and 17.5 to 17.9 min
+       with another set of inputs.
+     - run time
+     - ngspice had lowered the truncation tolerance to 1 because of the XSPICE devices;
+       xtrtol = 7 restores it and the largest step is 20 ns. The sub-ADC's delay line, whose
+       weakly driven node stopped the run at fast_hot, is replaced by a reset timed by the
+       logic.
+     - The adc bench's run times in the README, and `make adc-inputs` with a second set of
+       inputs.
+   * - R16
+     - gp = NAND(refon, dac) and gn = NOR(refoff, dac) switch on the same edge, so the VREFP
+       and VREFN switches of one bottom plate overlap.
+     - margin
+     - Each bit's NAND and NOR take the other side's inverted gate as a third input, so a
+       switch closes only after the other has opened.
+     - sardac_bbm (row sardac_break_before_make, at most 0.3 V of overlapping gate drive)
+       and its planted fault, which ties the interlock of the MSB off.
+   * - R17
+     - The residue carried 40 fF in mdac and 20 fF in the top cell.
+     - margin
+     - The mdac has no estimated loads (it is drawn and simulated from its extraction). The
+       top cell keeps 20 fF for the route to the SAR, and sardac its own 20 fF fan-out to
+       its nine tracking switches.
+     - spice/mdac.spice, spice/ikatrimadc.spice.
+   * - R18
+     - The mode difference measures the mean of both sides' Delta, and the trim row's
+       reference was one side's.
+     - binding row (trim)
+     - The caps bench measures C1 and C2 of each side through the mdac's own switches and
+       prints Delta = (C1p/C2p + C1n/C2n)/2 - 1 as its figure, with each side's as a note.
+     - caps, with the rows capacitor_delta_nominal, capacitor_delta_mismatch and
+       capacitor_delta_mismatch_corners. The pytest of the trim's reference with +0.3 % and
+       -0.1 % a side comes with the trim procedure (not built yet).
+   * - R19
+     - An outlier test per trim level breaks the averaging over code positions.
+     - binding row (trim)
+     - Outliers are judged per whole set of levels.
+     - The trim procedure is not built yet.
+   * - R20
+     - Small-signal gain at three points cannot give 0.5 mV of agreement between model and
+       transistors.
+     - locked row (agreement)
+     - The ota_gain deck prints the static input against the output at eleven points over
+       +-0.5 V differential (transfer_vod0..10, transfer_vid_uv0..10) on the extracted ota.
+     - ota_gain. The model that solves it in closed loop is not built yet.
+   * - R21
+     - The model, trim and agree benches and three analog configurations do not fit a
+       30-minute CI run one after another.
+     - run time
+     - The analog configurations run beside the models configuration in `make test`. The
+       model, trim and agree benches are not built yet.
+     - The CI run time in the README.
 
 Budgets after R11
 -----------------

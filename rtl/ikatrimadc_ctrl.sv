@@ -43,7 +43,7 @@ module ikatrimadc_ctrl (
         phases_at[PHI2]   = half >= 5'd1 && half < 5'd14;
         phases_at[TRK]    = half >= 5'd1 && half < 5'd14;
         phases_at[TRKE]   = half >= 5'd1 && half < 5'd13;
-        phases_at[SUBCLK] = half == 5'd30;
+        phases_at[SUBCLK] = half >= 5'd30;
         phases_at[SARCLK] = half >= 5'd15 && half[0];
     endfunction
 

@@ -1,16 +1,10 @@
 .subckt subcomp inp inn refp refn clk outp vdda vssa
 
-* clock buffer with a late falling edge
-* the reset kickback is held off about 10 ns past the falling clk edge, so that it lands on vin
-* after phi1e has opened on the same edge and the input is already sampled
-xdel1n clkdb clk vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 $ slow stages, about 5 ns each at typical
-xdel1p clkdb clk vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1
-xdel2n clkd clkdb vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1
-xdel2p clkd clkdb vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1
-xnorn1 clkb clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor of clk and its delayed copy
-xnorn2 clkb clkd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnorp1 normid clk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
-xnorp2 clkb clkd normid vdda sg13_lv_pmos w=2u l=0.13u ng=1
+* clock buffer
+* the logic holds clk high until phi1 falls, half a period after the input is sampled, so the
+* reset kickback never reaches a sampling edge
+xclk1n clkb clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic-level input, minimum
+xclk1p clkb clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xclkn clki clkb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the tail and four reset gates in about 1 ns
 xclkp clki clkb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
