@@ -6,17 +6,20 @@ mdac c1 and c2 of each side by their ac charge
 .include $ROOT/spice/steer.spice
 .include $ROOT/spice/mdac.spice
 
-* Amplify with d = +1 and the summing-node switches closed (phi1e high), so that both summing
-* nodes sit on vcmi. In mode a, c1 of each side hangs between its summing node and one reference,
-* and in mode b c2 does. Each run drives one reference with 1 V of ac, and the capacitance is the
-* imaginary part of the current into vcmi over 2 pi f. Every capacitor is driven from a reference
-* because a drive on the outputs also reaches the summing nodes through the ota (0.77 fF).
+* Amplify with d = +1, and each summing node held at vcmi by a probe source joined to the
+* mdac's inner net, so that only the charge that reaches the summing node is counted (through
+* vcmi's own wiring, the drawn core showed 0.45 fF more on c2 than on the summing node). In
+* mode a, c1 of each side hangs between its summing node and one reference, and in mode b c2
+* does. Each run drives one reference with 1 V of ac, and the capacitance is the imaginary part
+* of the probe's current over 2 pi f. Every capacitor is driven from a reference because a drive
+* on the outputs also reaches the summing nodes through the ota (0.77 fF).
 .param ac1p=0 ac1n=0 mode=0
 
 vdda vdda 0 {vdd}
 xbias vbn vbp vbcm vcmi_bias vdda 0 bias
-ecmi vcmi_source 0 vcmi_bias 0 1
-vprobe vcmi_source vcmi 0
+ecmi vcmi 0 vcmi_bias 0 1
+vprobep xmdac.sp vcmi 0
+vproben xmdac.sn vcmi 0
 
 vrefp vrefp 0 dc {vrefp} ac {ac1p}
 vrefn vrefn 0 dc {vrefn} ac {ac1n}
@@ -27,7 +30,7 @@ vinp vinp 0 {vcm}
 vinn vinn 0 {vcm}
 
 vphi1 phi1 0 0
-vphi1e phi1e 0 {vdd}
+vphi1e phi1e 0 0
 vphi2 phi2 0 {vdd}
 vdp dp 0 {vdd}
 vdn dn 0 0
@@ -50,7 +53,7 @@ foreach mode 0 1
     alterparam ac1$side = 1
     reset
     ac lin 1 $&fprobe $&fprobe
-    let c = abs(imag(i(vprobe))) / (2 * pi * fprobe) * 1e15
+    let c = abs(imag(i(vprobe$side))) / (2 * pi * fprobe) * 1e15
     set c$mode$side = "$&c"
     alterparam ac1$side = 0
   end

@@ -41,30 +41,30 @@ sf and fs columns repeat at both temperatures.
 =================  =================  ============================  ================  ================  ================  ================  ===============  ================  ================
 bench              figure             limit                         ss_hot_low        ff_cold_high      ff_hot_low        sf_cold           sf_hot           fs_cold           fs_hot
 =================  =================  ============================  ================  ================  ================  ================  ===============  ================  ================
-settling           rsample1                                         0.49978           failed            0.49962           0.49992           0.49966          0.49988           0.49973
-settling           rfinal1                                          0.49978           failed            0.49961           0.49992           0.49966          0.49989           0.49974
-settling           cmsample1                                        0.58426           failed            0.57082           0.63335           0.59108          0.61551           0.5701
-settling           tcross1                                          8.0156e-06        failed            8.088e-06         8.0352e-06        8.0489e-06       8.03e-06          8.0445e-06
-settling           rpeak1                                           0.63015           failed            0.57339           0.59609           0.5922           0.58512           0.60977
-settling           rsample2                                         -0.49976          failed            -0.49951          -0.49978          -0.49963         -0.49974          -0.49967
-settling           rfinal2                                          -0.49976          failed            -0.4995           -0.49979          -0.49964         -0.49974          -0.49968
-settling           cmsample2                                        0.5841            failed            0.56849           0.63302           0.59044          0.61581           0.56925
-settling           tcross2                                          1.4398e-05        failed            1.4489e-05        1.4503e-05        1.4436e-05       1.4532e-05        1.4443e-05
-settling           rpeak2                                           -0.63236          failed            -0.57626          -0.63201          -0.59426         -0.64679          -0.61456
-settling           rsample3                                         0.49976           failed            0.4995            0.49978           0.49963          0.49974           0.49967
-settling           rfinal3                                          0.49976           failed            0.49949           0.49979           0.49964          0.49974           0.49968
-settling           cmsample3                                        0.584             failed            0.56695           0.63278           0.59001          0.61597           0.56868
-settling           tcross3                                          2.0773e-05        failed            2.0864e-05        2.0878e-05        2.0811e-05       2.0907e-05        2.0818e-05
-settling           rpeak3                                           0.63272           failed            0.57623           0.63247           0.59434          0.64737           0.61502
-settling           rsample4                                         -0.49976          failed            -0.4995           -0.49978          -0.49963         -0.49974          -0.49967
-settling           rfinal4                                          -0.49976          failed            -0.4995           -0.49979          -0.49964         -0.49974          -0.49968
-settling           cmsample4                                        0.58392           failed            0.56593           0.63262           0.58973          0.61609           0.5683
-settling           tcross4                                          2.7148e-05        failed            2.7239e-05        2.7253e-05        2.7186e-05       2.7282e-05        2.7193e-05
-settling           rpeak4                                           -0.63257          failed            -0.5758           -0.6324           -0.59425         -0.64666          -0.6149
-settling           error_mv           at most 0.25                  0.0011            failed            0.0058            0.0062            0.0053           0.0044            0.0085
-settling           overshoot_mv                                     132.96            failed            76.757            132.68            94.704           147.63            115.34
-settling           output_cm_low_v                                  0.58392           failed            0.56593           0.63262           0.58973          0.61551           0.5683
-settling           output_cm_high_v                                 0.58426           failed            0.57082           0.63335           0.59108          0.61609           0.5701
+settling           rsample1                                         0.49978           0.49954           0.49961           0.49991           0.49966          0.49988           0.49973
+settling           rfinal1                                          0.49978           0.49954           0.49961           0.49992           0.49966          0.49989           0.49973
+settling           cmsample1                                        0.5843            0.61578           0.57085           0.63374           0.59112          0.61555           0.57013
+settling           tcross1                                          8.0157e-06        8.0713e-06        8.088e-06         8.0355e-06        8.0488e-06       8.03e-06          8.0445e-06
+settling           rpeak1                                           0.63012           0.5953            0.57343           0.59635           0.59214          0.58515           0.60977
+settling           rsample2                                         -0.49976          -0.49945          -0.4995           -0.49978          -0.49963         -0.49973          -0.49967
+settling           rfinal2                                          -0.49976          -0.49944          -0.4995           -0.49979          -0.49964         -0.49974          -0.49968
+settling           cmsample2                                        0.5842            0.61488           0.56854           0.63328           0.59053          0.6159            0.56932
+settling           tcross2                                          1.4398e-05        1.4585e-05        1.4489e-05        1.4504e-05        1.4436e-05       1.4532e-05        1.4443e-05
+settling           rpeak2                                           -0.63235          -0.63053          -0.57624          -0.63195          -0.59426         -0.64706          -0.61463
+settling           rsample3                                         0.49976           0.49945           0.4995            0.49978           0.49963          0.49973           0.49967
+settling           rfinal3                                          0.49976           0.49944           0.49949           0.49979           0.49964          0.49974           0.49968
+settling           cmsample3                                        0.58414           0.61424           0.56701           0.63295           0.59013          0.61611           0.56877
+settling           tcross3                                          2.0773e-05        2.0959e-05        2.0864e-05        2.0879e-05        2.0811e-05       2.0907e-05        2.0818e-05
+settling           rpeak3                                           0.6327            0.63062           0.5762            0.6319            0.59436          0.64729           0.61501
+settling           rsample4                                         -0.49976          -0.49945          -0.4995           -0.49978          -0.49963         -0.49973          -0.49967
+settling           rfinal4                                          -0.49976          -0.49944          -0.49949          -0.49979          -0.49964         -0.49974          -0.49968
+settling           cmsample4                                        0.58409           0.61382           0.56601           0.63273           0.58986          0.61624           0.56841
+settling           tcross4                                          2.7148e-05        2.7334e-05        2.7239e-05        2.7253e-05        2.7186e-05       2.7282e-05        2.7193e-05
+settling           rpeak4                                           -0.63249          -0.63048          -0.5758           -0.63181          -0.59426         -0.64701          -0.6149
+settling           error_mv           at most 0.25                  0.0011            0.0032            0.006             0.0063            0.0053           0.0043            0.0086
+settling           overshoot_mv                                     132.94            131.17            76.74             132.16            94.719           147.55            115.34
+settling           output_cm_low_v                                  0.58409           0.61382           0.56601           0.63273           0.58986          0.61555           0.56841
+settling           output_cm_high_v                                 0.5843            0.61578           0.57085           0.63374           0.59112          0.61624           0.57013
 mdac_offset        res_a                                            -1.1474e-10       8.1506e-11        8.9348e-12        -1.3797e-10       1.0988e-10       4.8279e-11        3.489e-11
 mdac_offset        res_b                                            8.3434e-11        -1.6867e-10       7.3766e-12        2.838e-10         -9.8832e-11      5.9235e-11        9.7085e-11
 mdac_offset        offset_a_mv                                      -5.737e-08        4.0753e-08        4.4674e-09        -6.8986e-08       5.494e-08        2.4139e-08        1.7445e-08
@@ -168,4 +168,4 @@ startup_ramp_1ms  st_final_v              0.0016576   0.0021683   0.0015157
 Failed runs
 -----------
 
-* settling at ff_cold_high: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.41253e-05, timestep = 3.125e-19: trouble with node "vbn", tran simulation(s) aborted and 1 more; see build/crossed/settling.ff_cold_high/spec/settling/ff_cold_high/run.log
+None.

@@ -204,9 +204,29 @@ Gate line beside the summing node
 Residue line beside the summing node
    4.5 fF from the residue line to the sp drop acted as extra feedback capacitance, and the
    extracted full-scale residue was 0.4925 V against 0.49975 V on the schematic at typical
-   (-1.5 %). The channels beside the ota were reordered with the drop outermost, which leaves
-   0.23 fF. phi1 (0.48 fF to sp on one side only) moved inward, and vcm, vssa and vdda got
-   mirrored stubs on the n side so that both summing nodes see the same wiring.
+   (-1.5 %). The channels beside the ota were reordered with the drop outermost, and vcm,
+   vssa and vdda got mirrored stubs on the n side so that both summing nodes see the same
+   wiring.
+
+Residue error of the drawn core in the whole macro
+   With the mdac's extraction in the whole-macro bench the residue moved from the
+   schematic's by about 0.1 mV + 1.1e-3 VIN + 0.4 mV D, and the code error at typical rose to
+   1.015 LSB against the 1 LSB limit. Three couplings added up, found by removing groups of
+   extracted capacitors. The phi1e lines ran beside the phi1 lines (21 fF), so the phi1e edge
+   kicked the input switches' gates just as the summing nodes were released, about
+   3.1e-3 VIN. The residue level ran 2.4 um below the summing-node jog (0.23 fF, a gain error
+   of -0.09 %). phi1 crossed sp but not sn (0.032 fF, +0.15 mV). The phi1e lines are now
+   outermost behind a vssa track (0.3 fF left), the residue level lies between vcm and vrefn
+   (0.061 fF left) and phi1 has a matching stub on the n side. Every residue of the bench is
+   now within 0.14 mV of the schematic's and the code error at typical is 0.685 LSB.
+
+Capacitor bench counting vcmi's wiring
+   The first capacitor bench tied both summing nodes to vcmi through the reset switches and
+   read vcmi's current, which gave Delta = -0.177 % on the drawn core: the reference-driven
+   bottom plates also reach vcmi's own wiring, 0.45 fF more through C2's route. The bench
+   holds each summing node with a probe joined to the mdac's inner net and the reset
+   switches open, and reads Delta = +0.014 % at typical, which matches the difference of the
+   bottom plates' couplings to the summing node (4.542 fF against 4.506 fF).
 
 Logic and co-simulation
 -----------------------

@@ -3,7 +3,7 @@ import pya
 from kit import box, device, label, snap, tie, via
 
 # vertical plan, um from the lower edge
-T_TRACK0 = 1.6
+T_TRACK0 = 1.0
 PITCH = 0.6
 VSSA_RAIL = (7.6, 8.6)
 N_TOP = 13.5
@@ -11,7 +11,7 @@ MID0 = 14.0
 P_BOTTOM = 19.9
 VDDA_RAIL = (36.8, 38.0)
 NWELL = (19.55, 38.25)
-B_TRACK0 = 38.7
+B_TRACK0 = 38.1
 ARRAY_Y = 45.6
 
 # capacitor array
@@ -25,11 +25,14 @@ BANK_PITCH = 2.4
 DRIVER_PITCH = 2.0
 STRIPE_HALF = 0.145
 
-T_LINES = ["e1t", "p1t", "sat", "sbt", "rapt", "rant", "razt", "rbpt", "rbnt", "rbzt"]
-B_LINES = ["e1b", "p1b", "sab", "sbb", "rapb", "ranb", "razb", "rbpb", "rbnb", "rbzb"]
+# the summing-node reset lines sit outermost, behind a vssa track. next to p1 they kicked the
+# input switches' gates just as the summing nodes opened, which added a share of vin to the residue
+T_LINES = ["e1t", "vssa", "p1t", "sat", "sbt", "rapt", "rant", "razt", "rbpt", "rbnt", "rbzt"]
+B_LINES = ["p1b", "sab", "sbb", "rapb", "ranb", "razb", "rbpb", "rbnb", "rbzb", "vssa", "e1b"]
 
-# mid channel levels: shared references, then each side's own nets, then local jogs
-MID_LEVELS = ["vcmi", "vcm", "vrefn", "vrefp", "res", "vin", "b2", "b1", "jog_a", "jog_b"]
+# mid channel levels: shared references, then each side's own nets, then local jogs. the residue
+# runs between vcm and vrefn, because beside the summing node's jog it added feedback capacitance
+MID_LEVELS = ["vcmi", "vcm", "res", "vrefn", "vrefp", "vin", "b2", "b1", "jog_a", "jog_b"]
 
 # inner to outer: node a, node b, nmos width, pmos width, nmos gate, pmos gate
 BANK = [
@@ -442,13 +445,18 @@ class Core:
             side.box("Metal4", u - 0.15, mid_level("res") - 0.15, u + 0.15, riser + 0.15)
             side.via(u, mid_level("res"), "Metal3", "Metal4", grow=False)
 
-        # supplies from the rails, mirrored on the right so that both drops see the same lines
+        # supplies from the rails, mirrored on the right so that both drops see the same lines.
+        # vssa also runs down to the shield tracks of the gate lines
         for name, rail, y in (("vssa", VSSA_RAIL, OTA_Y + 2.0), ("vdda", VDDA_RAIL, OTA_Y + 3.0)):
             u = self.channel(name)
             rail_y = sum(rail) / 2
+            bottom = t_track("vssa") - 0.15 if name == "vssa" else rail_y
             for side in sides:
                 side.via(u, rail_y, "Metal1", "Metal4")
-                side.box("Metal4", u - 0.15, rail_y, u + 0.15, y + 0.15)
+                side.box("Metal4", u - 0.15, bottom, u + 0.15, y + 0.15)
+                if name == "vssa":
+                    side.via(u, t_track("vssa"), "Metal3", "Metal4", grow=False)
+                    side.via(u, b_track("vssa"), "Metal3", "Metal4", grow=False)
             pin = pins[name]
             box(cell, "Metal4", left.x(u), y - 0.15, pin.center().x, y + 0.15)
             via(cell, pin.center().x, y, "Metal3", "Metal4", grow=False)
@@ -489,7 +497,8 @@ class Core:
             box(cell, "Metal3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
             box(cell, "Metal3", x2 - 0.15, y - 0.15, x2 + 0.15, bottom + 0.5)
 
-        # phi1 from the driver's input, up its channel, over to the cmfb on Metal5
+        # phi1 from the driver's input, up its channel, over to the cmfb on Metal5. a stub of the
+        # same length hangs down the right channel, so that sn crosses phi1 as sp does
         u = self.channel("phi1")
         level = mid_level("jog_b")
         pad = self.driver_x(0) - 0.45
@@ -497,9 +506,10 @@ class Core:
         left.via(u, level, "Metal3", "Metal4", grow=False)
         y = snap(riser + 1.2)
         x = pins["phi1"].center().x
-        left.box("Metal4", u - 0.15, level - 0.15, u + 0.15, y + 0.15)
-        left.via(u, y, "Metal4", "Metal5")
-        box(cell, "Metal5", left.x(u), y - 0.15, x, y + 0.15)
+        for side in sides:
+            side.box("Metal4", u - 0.15, level - 0.15, u + 0.15, y + 0.15)
+            side.via(u, y, "Metal4", "Metal5")
+        box(cell, "Metal5", left.x(u), y - 0.15, sides[1].x(u), y + 0.15)
         via(cell, x, y, "Metal3", "Metal5")
         box(cell, "Metal3", x - 0.15, y - 0.15, x + 0.15, bottom + 0.5)
 
