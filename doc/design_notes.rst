@@ -162,6 +162,14 @@ Whole-macro run time
    residues moved by less than 5 uV, and the codes of two inputs moved by one LSB', which
    leaves every code error under 0.75 LSB'.
 
+Reference kick at the first SAR setting
+   In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
+   stopped with 'timestep too small, trouble with node vrefp' 12.5 ns after 7.0 T, when the
+   SAR bottom plates take their first reference setting. The reference pins had only their
+   wire loads behind the bench's 50 ohm, so the switching of up to 128 units moved them
+   fast and far. The top cell carries about 2 pF of cap_cmim on VREFP, VREFN and VCM each,
+   and the same sample runs through.
+
 Whole-macro run stopped at the sub-ADC reset
    After the SAR DAC bits got their interlock, the bench stopped at 12.886 us at typical with
    'timestep too small', 11 ns after the sub-ADC strobe fell, where the comparators' delayed

@@ -26,6 +26,13 @@ xsardac resp resn topp topn vrefp vrefn vcm trk trke dac8 dac7 dac6 dac5 dac4 da
 * inputs swapped: high when the residue is above the dac level
 xsarcomp topn topp sarclk cmpo vdda vssa sarcomp
 
+* reference decoupling
+* every sar step switches up to 128 units onto the references at once, so each pin carries about
+* 2 pF of its own to hold the kick off the mdac's reference switches
+xdvrefp vrefp vssa cap_cmim w=36u l=36u $ 1.95 pF
+xdvrefn vrefn vssa cap_cmim w=36u l=36u
+xdvcm vcm vssa cap_cmim w=36u l=36u
+
 * steering lines beside the mdac, about 30 um each
 xwfb2 fb2_n vssa cparasitic c=6f
 xwfb1 fb1_n vssa cparasitic c=6f
