@@ -52,7 +52,7 @@ bres res 0 v = v(resp) - v(resn)
 .csparam tstop={43.5/fclk}
 .csparam period={1/fclk}
 .control
-tran 10n $&tstop 0 $&period
+tran 10n $&tstop 0 $&period uic
 
 * residue at the sampling instant of each mode, referred to vin by the stage gain of 2
 let tsample_a = 27 * period

@@ -2,10 +2,11 @@ sar dac reference switches, break-before-make in every bit
 
 .include $ROOT/spice/sardac.spice
 
-vdda vdda 0 {vdd}
-vrp vrp0 0 {vrefp}
-vrn vrn0 0 {vrefn}
-vcm vcm0 0 {vcm}
+* supplies and references ramp up from zero, so that the gate logic starts from a known state
+vdda vdda 0 pwl(0 0 20n {vdd})
+vrp vrp0 0 pwl(0 0 20n {vrefp})
+vrn vrn0 0 pwl(0 0 20n {vrefn})
+vcm vcm0 0 pwl(0 0 20n {vcm})
 rrp vrp0 vrefp 50
 rrn vrn0 vrefn 50
 rcm vcm0 vcm 50
@@ -22,7 +23,7 @@ xdut resp resn topp topn vrefp vrefn vcm trk trke dac dac dac dac dac dac dac da
 .csparam supply={vdd}
 
 .control
-tran 0.5n 2.3u
+tran 0.5n 2.3u uic
 * both switches of one bottom plate conduct only if both gate drives are past a threshold, so
 * the smaller of the two drives is the overlap
 let worst = 0

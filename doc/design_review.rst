@@ -145,7 +145,9 @@ Findings
        weakly driven node stopped the run at fast_hot, is replaced by a reset timed by the
        logic.
      - The adc bench's run times in the README, and `make adc-inputs` with a second set of
-       inputs.
+       inputs, which takes the same time as the bench's own. The bench still takes about 12
+       min a corner under CI's load with the drawn core's extraction, over the 10-minute aim,
+       and stays open.
    * - R16
      - gp = NAND(refon, dac) and gn = NOR(refoff, dac) switch on the same edge, so the VREFP
        and VREFN switches of one bottom plate overlap.

@@ -11,8 +11,9 @@ Feedback Capacitor Switching", IEEE TCAS-II, 2008, Sections II to IV).
 
 ```
  VINP/VINN ──┬──────────────► mdac (C1, C2, CFCS switches, ota + cmfb) ──► resp/resn ──► sardac ──► sarcomp ──┐
-             └─► subadc (rppd ladder, 2 subcomp) ─► cmph, cmpl                ▲ dp dn modeb      ▲ dac[8:0]     │ cmpo
-                              │                                               │                  │              │
+             │                  ▲ fb1_n fb2_n r1*_n r2*_n                           ▲ dac[8:0]     │ cmpo
+             │                steer ◄── phi2, dp, dn, modeb                         │              │
+             └─► subadc (rppd ladder, 2 subcomp) ─► cmph, cmpl                      │              │
  CLK, RST_N, TRIM_MODE, MODE_B, DELTA_TRIM[9:0] ─► ikatrimadc_logic: phases, D, mode, SAR register, correction ◄┘
                                                         └─► DOUT[11:0], DVALID, TEST_OUT
  bias (constant gm, start-up) ─► vbn, vbp, vbcm, vcmi
@@ -21,29 +22,61 @@ Feedback Capacitor Switching", IEEE TCAS-II, 2008, Sections II to IV).
 ## Results
 
 Every analog block is on transistors (the kit's sg13_lv devices, cap_cmim and rppd) and the
-whole macro converts with its RTL in ngspice. Nothing is drawn yet, so every figure below is from
-the schematic. The figures were printed by `signoff run signoff/ikatrimadc.toml` in `make test`
-on a clean clone on 2026-12-20. Noise is an estimate from .noise.
+whole macro converts with its RTL in ngspice. The core (mdac with its ota and cmfb) is drawn
+from the kit's PCells, passes DRC and LVS in its own configurations, and every bench that holds
+it simulates its capacitance extraction. The other cells (bias, steer, subadc, sarcomp,
+sardac) are simulated from their schematics with estimated wire loads. The figures below were
+printed by `signoff run` on each configuration in `make test` (`.ci/run` on a clean clone of
+be206a1 on 2026-12-20, 13 min 29 s in all). The schematic column of a row on the drawn core
+comes from `signoff sim ... --schematic` on the same netlists on the same day. Noise is an
+estimate from .noise.
 
-| row | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | 0.318 LSB | 0.332 LSB | 0.316 LSB |
-| supply_current: VDDA, mean over whole conversions | 40 uA (typical) | 18.9 uA | 14.2 uA | 25.2 uA |
-| ota_dc_gain: differential DC gain at the quiescent point | 66 dB | 82.9 dB | 85.5 dB | 74.8 dB |
-| residue_settling: error after 6 periods of amplify, full-scale step | 0.25 mV | 0.0017 mV | 0.0108 mV | 0.0020 mV |
-| stability_differential: phase margin | 60 deg | 70.0 deg | 72.3 deg | 68.9 deg |
-| stability_common_mode: phase margin through the SC CMFB | 45 deg | 82.3 deg | 84.1 deg | 83.3 deg |
-| bias_startup: time to 90 % of the bias current | 10 us | 0.055 us | 0.049 us | 1.50 us |
-| sar_comparator_noise: input-referred, at 85 C | 0.6 mV | 0.165 mV | 0.236 mV | 0.163 mV |
-| output common mode before the first amplify (adc bench) | | 0.595 V | 0.622 V | 0.571 V |
+| row | limit | netlist | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | extracted core | 0.833 LSB | 1.022 LSB | 0.993 LSB |
+| supply_current: VDDA, mean over whole conversions | 40 uA (typical) | extracted core | 19.0 uA | | |
+| ota_dc_gain: differential DC gain at the quiescent point | 66 dB | schematic | 82.9 dB | 85.5 dB | 74.8 dB |
+| | | extracted ota | 82.9 dB | 85.5 dB | 74.9 dB |
+| residue_settling: error after 6 periods of amplify, full-scale step | 0.25 mV | schematic | 0.0004 mV | 0.0099 mV | 0.0016 mV |
+| | | extracted core | 0.0039 mV | 0.0138 mV | 0.0206 mV |
+| overshoot past the final value of the same 0.5 V step (slewing, printed by the settling bench) | | extracted core | 135 mV | 111 mV | 92 mV |
+| stability_differential: phase margin | 60 deg | schematic | 69.3 deg | 72.8 deg | 67.9 deg |
+| | | extracted core | 67.2 deg | 70.8 deg | 65.6 deg |
+| stability_common_mode: phase margin through the SC CMFB | 45 deg | schematic | 82.3 deg | 84.1 deg | 83.3 deg |
+| | | extracted ota and cmfb | 81.5 deg | 83.3 deg | 82.6 deg |
+| bias_startup: time to 90 % of the bias current | 10 us | extracted ota as load | 0.109 us | 0.052 us | 1.45 us |
+| sar_comparator_noise: input-referred, at 85 C | 0.6 mV | schematic | 0.165 mV | 0.236 mV | 0.163 mV |
+| core_area: bounding box of the drawn mdac | reported | layout | 20442 um2 (180.8 um x 113.1 um) | | |
+
+![The drawn mdac core: C1 and C2 arrays with dummy rings at the sides, ota and cmfb on the axis, switches below](doc/mdac_layout.png)
+
+Rows of the project's own, in the same run (schematic cells, extracted core where a bench holds
+it; mismatch rows give mean +- 3 sigma over 8 samples at typical and 3 a corner):
+
+| row | limit | result |
+|---|---|---|
+| sardac_break_before_make: overlap of one bottom plate's gate drives | 0.3 V | 0.149 V, 0.065 V, 0.228 V |
+| capacitor_delta_nominal: Delta of the drawn core without mismatch | +-0.1 % | +0.014 %, +0.013 %, +0.016 % |
+| capacitor_delta_mismatch: Delta with mismatch | within DELTA_TRIM | -0.184 % to +0.156 % (typical), -0.275 % to +0.196 % (corners) |
+| mdac_offset_mismatch: MDAC offset at VIN | +-16.1 mV | -8.14 mV to +6.77 mV (typical) |
+| sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | -5.46 mV to +5.22 mV (typical), up to 8.31 mV (fast_hot) |
+| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.98 mV (typical), 10.25 mV (corners) |
+| subadc_threshold_high, _low: thresholds less +-VREF/4 | +-60 mV | -32.5 mV to +34.5 mV |
+| sar_comparator_noise_mismatch: noise at each sample's own balance, 85 C | 0.6 mV | up to 0.221 mV |
 
 The rows of the real-number model, the trim, the logic bench and the flow are not built yet and
-stand in signoff/pending with the layouts, the datasheet and the planted faults. Until the ota
-and the mdac are drawn, the rows that the specification sets on the extracted core are met on
-the schematic only. The whole-macro bench took 8 min 42 s of one core at typical when run alone
-with `make adc`. In two runs of `make test`, where every bench and corner runs at once, its three
-corners took 10.3 min to 11.3 min each, over the 10-minute aim for one bench run (see the design
-notes).
+stand in signoff/pending with the datasheet and the last two planted faults. The crossings of
+process, supply and temperature beyond the three corners are recorded in
+doc/crossed_corners.rst (`make crossed`, schematic), and the whole macro at three mismatch
+samples in doc/adc_mismatch.rst (`make adc-mismatch`).
+
+The whole-macro bench took 726 s, 722 s and 708 s at typical, slow_cold and fast_hot in that CI
+run, where every configuration ran at once, and 10 min 18 s at typical alone with
+`make adc` (extraction included). That is over the 10-minute aim for one bench run, and the
+bench stays open on it (see the design notes). With the deck's second set of inputs
+(`make adc-inputs`, four of them within 3.5 mV of the sub-ADC thresholds) it took 597 s at
+typical beside three other whole-macro runs, the same as the bench's own set beside it, and
+converted within 0.715 LSB.
 
 ## Use
 
@@ -57,9 +90,19 @@ Set up and pass the tests (pytest, then `signoff run` on each configuration in s
     make setup && make test
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is
+Icarus Verilog 13, KLayout and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the rows listed in
 signoff/pending, which `make test` prints.
+
+Other targets, whose results are recorded in doc/ (failures too):
+
+| target | does |
+|---|---|
+| `make layout` | draws ota, cmfb and mdac into build/gds/ |
+| `make layout-png` | writes doc/mdac_layout.png |
+| `make crossed` | runs the short benches at the crossed corners into doc/crossed_corners.rst |
+| `make adc-mismatch` | converts at three mismatch samples into doc/adc_mismatch.rst |
+| `make adc-inputs` | converts the deck's second set of eight inputs at typical |
 
 ## Transfer
 
@@ -97,11 +140,13 @@ at each end are over-range and absorb up to 16 mV of untrimmed input offset.
 
 | folder | contents |
 |---|---|
-| spice/ | one cell a file: bias, ota, cmfb, mdac, subcomp, subadc, sarcomp, sardac and the top ikatrimadc |
+| spice/ | one cell a file: bias, ota, cmfb, steer, mdac, subcomp, subadc, sarcomp, sardac and the top ikatrimadc |
+| layout/ | the KLayout script that draws ota, cmfb and mdac from the kit's PCells |
 | benches/ | ngspice decks of the transistor rows and their scripts |
+| crossed/ | the crossed-corner configuration and its run script |
 | rtl/ | logic in SystemVerilog |
 | tb/ | the co-simulation wrapper of the logic for ngspice's d_cosim |
 | ikatrim/ | Python measurement code |
-| signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
-| tests/ | pytest cases (cases/ holds the inputs written here) |
-| doc/ | design review table and design notes |
+| signoff/ | the sign-off configurations (ikatrimadc, and ota, cmfb and mdac for the drawn cells), the locked limits' copy and the pending list |
+| tests/ | pytest cases (cases/ holds the inputs written here, faults/ the planted faults) |
+| doc/ | design review table, design notes, crossed corners, mismatch runs and the layout picture |
