@@ -23,16 +23,12 @@ pytest: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
 
 # The configurations run side by side, each printing its report when it ends, so the short
-# analog ones finish within the models configuration's run. Their cores add up to about the
-# machine's eight, because the whole-macro bench slows when runs wait for a core.
-SIGNOFF_CORES_ikatrimadc := 5
-SIGNOFF_CORES_mdac := 2
-
+# analog ones finish within the models configuration's run.
 signoff: setup layout pending
 	@$(MAKE) --no-print-directory --keep-going --output-sync=target -j $(words $(RUNS)) $(RUNS:signoff/%.toml=signoff-%)
 
 signoff-%:
-	signoff run signoff/$*.toml -j $(or $(SIGNOFF_CORES_$*),1)
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "open items (signoff/pending):"
