@@ -162,11 +162,13 @@ Whole-macro run time
    residues moved by less than 5 uV, and the codes of two inputs moved by one LSB', which
    leaves every code error under 0.75 LSB'. A largest step of 50 ns stopped on 'timestep
    too small' and was dropped. The drawn core's extraction then added its parasitics, and the
-   bench took 708 s to 726 s a corner in a clean-clone CI run and 10 min 18 s alone at
+   bench took 708 s to 790 s a corner in three clean-clone CI runs and 10 min 18 s alone at
    typical, still over the 10-minute aim. The two input sets take the same time (597 s each
    in runs side by side), so the input dependence is gone. 88 % of the time remains device
    evaluation at about 5 Newton iterations a timepoint, more than half of the timepoints fall
-   within 5 ns of a clock edge, and this remains open.
+   within 5 ns of a clock edge, and this remains open. Giving the configurations of
+   `make test` fixed shares of the eight cores (five for the macro, two for the mdac) did not
+   help: the bench took 683 s to 754 s a corner and the whole run 17 min 23 s.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run

@@ -145,7 +145,7 @@ Findings
        weakly driven node stopped the run at fast_hot, is replaced by a reset timed by the
        logic.
      - The adc bench's run times in the README, and `make adc-inputs` with a second set of
-       inputs, which takes the same time as the bench's own. The bench still takes about 12
+       inputs, which takes the same time as the bench's own. The bench still takes 12 to 13
        min a corner under CI's load with the drawn core's extraction, over the 10-minute aim,
        and stays open.
    * - R16

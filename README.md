@@ -27,7 +27,7 @@ from the kit's PCells, passes DRC and LVS in its own configurations, and every b
 it simulates its capacitance extraction. The other cells (bias, steer, subadc, sarcomp,
 sardac) are simulated from their schematics with estimated wire loads. The figures below were
 printed by `signoff run` on each configuration in `make test` (`.ci/run` on a clean clone of
-be206a1 on 2026-12-20, 13 min 29 s in all). The schematic column of a row on the drawn core
+1c3f70a on 2026-12-20, 14 min 50 s in all). The schematic column of a row on the drawn core
 comes from `signoff sim ... --schematic` on the same netlists on the same day. Noise is an
 estimate from .noise.
 
@@ -55,12 +55,12 @@ it; mismatch rows give mean +- 3 sigma over 8 samples at typical and 3 a corner)
 
 | row | limit | result |
 |---|---|---|
-| sardac_break_before_make: overlap of one bottom plate's gate drives | 0.3 V | 0.149 V, 0.065 V, 0.228 V |
+| sardac_break_before_make: overlap of one bottom plate's gate drives | 0.3 V | 0.149 V, 0.065 V, 0.223 V |
 | capacitor_delta_nominal: Delta of the drawn core without mismatch | +-0.1 % | +0.014 %, +0.013 %, +0.016 % |
 | capacitor_delta_mismatch: Delta with mismatch | within DELTA_TRIM | -0.184 % to +0.156 % (typical), -0.275 % to +0.196 % (corners) |
 | mdac_offset_mismatch: MDAC offset at VIN | +-16.1 mV | -8.14 mV to +6.77 mV (typical) |
 | sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | -5.46 mV to +5.22 mV (typical), up to 8.31 mV (fast_hot) |
-| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.98 mV (typical), 10.25 mV (corners) |
+| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.98 mV (typical), 10.12 mV (corners) |
 | subadc_threshold_high, _low: thresholds less +-VREF/4 | +-60 mV | -32.5 mV to +34.5 mV |
 | sar_comparator_noise_mismatch: noise at each sample's own balance, 85 C | 0.6 mV | up to 0.221 mV |
 
@@ -70,13 +70,14 @@ process, supply and temperature beyond the three corners are recorded in
 doc/crossed_corners.rst (`make crossed`, schematic), and the whole macro at three mismatch
 samples in doc/adc_mismatch.rst (`make adc-mismatch`).
 
-The whole-macro bench took 726 s, 722 s and 708 s at typical, slow_cold and fast_hot in that CI
-run, where every configuration ran at once, and 10 min 18 s at typical alone with
-`make adc` (extraction included). That is over the 10-minute aim for one bench run, and the
-bench stays open on it (see the design notes). With the deck's second set of inputs
+The whole-macro bench took 755 s, 790 s and 728 s at typical, slow_cold and fast_hot in that CI
+run, where every configuration ran at once (708 s to 726 s in an earlier clean-clone run of the
+same netlists), and 10 min 18 s at typical alone with the
+command of `make adc` (extraction included). That is over the 10-minute aim for one bench run,
+and the bench stays open on it (see the design notes). With the deck's second set of inputs
 (`make adc-inputs`, four of them within 3.5 mV of the sub-ADC thresholds) it took 597 s at
 typical beside three other whole-macro runs, the same as the bench's own set beside it, and
-converted within 0.715 LSB.
+converted within 0.715 LSB. That run was made before the reference pins got their decoupling.
 
 ## Use
 
