@@ -162,7 +162,7 @@ Whole-macro run time
    residues moved by less than 5 uV, and the codes of two inputs moved by one LSB', which
    leaves every code error under 0.75 LSB'. A largest step of 50 ns stopped on 'timestep
    too small' and was dropped. The drawn core's extraction then added its parasitics, and the
-   bench took 708 s to 790 s a corner in three clean-clone CI runs and 10 min 18 s alone at
+   bench took 705 s to 790 s a corner in four clean-clone CI runs and 10 min 18 s alone at
    typical, still over the 10-minute aim. The two input sets take the same time (597 s each
    in runs side by side), so the input dependence is gone. 88 % of the time remains device
    evaluation at about 5 Newton iterations a timepoint, more than half of the timepoints fall

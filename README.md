@@ -27,7 +27,7 @@ from the kit's PCells, passes DRC and LVS in its own configurations, and every b
 it simulates its capacitance extraction. The other cells (bias, steer, subadc, sarcomp,
 sardac) are simulated from their schematics with estimated wire loads. The figures below were
 printed by `signoff run` on each configuration in `make test` (`.ci/run` on a clean clone of
-1c3f70a on 2026-12-20, 14 min 50 s in all). The schematic column of a row on the drawn core
+567c7e6 on 2026-12-20, 14 min 23 s in all). The schematic column of a row on the drawn core
 comes from `signoff sim ... --schematic` on the same netlists on the same day. Noise is an
 estimate from .noise.
 
@@ -70,8 +70,8 @@ process, supply and temperature beyond the three corners are recorded in
 doc/crossed_corners.rst (`make crossed`, schematic), and the whole macro at three mismatch
 samples in doc/adc_mismatch.rst (`make adc-mismatch`).
 
-The whole-macro bench took 755 s, 790 s and 728 s at typical, slow_cold and fast_hot in that CI
-run, where every configuration ran at once (708 s to 726 s in an earlier clean-clone run of the
+The whole-macro bench took 754 s, 764 s and 705 s at typical, slow_cold and fast_hot in that CI
+run, where every configuration ran at once (708 s to 790 s in two earlier clean-clone runs of the
 same netlists), and 10 min 18 s at typical alone with the
 command of `make adc` (extraction included). That is over the 10-minute aim for one bench run,
 and the bench stays open on it (see the design notes). With the deck's second set of inputs
