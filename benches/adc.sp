@@ -12,8 +12,8 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 .param tclk={1/fclk}
 .param tframe={16*tclk}
 .param tramp=1u
-.param trst={tramp+20.75*tclk}
-.param tfirst={tramp+32*tclk}
+.param trst={tramp+8.75*tclk}
+.param tfirst={tramp+20*tclk}
 
 * Each input is converted per_input times, the cfcs mode alternating from one conversion to
 * the next: 1 gives eight conversions, 2 converts every input in both modes.
@@ -72,7 +72,7 @@ vvinn vinn_source 0 pwl(0 0 {tramp} {vcm-vin0/2}
 rvinp vinp_source vinp 1k
 rvinn vinn_source vinn 1k
 
-* clock from the end of the ramp, reset released 20 periods later, mode b in odd conversions
+* clock from the end of the ramp, reset released 8.75 periods later, mode b in odd conversions
 vclk clk 0 pulse(0 {vddd} {tramp} 1n 1n {tclk/2-1n} {tclk})
 vrst_n rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
 vmode_b mode_b 0 pulse(0 {vddd} {tfirst+tframe-13*tclk} 1n 1n {tframe-1n} {2*tframe})

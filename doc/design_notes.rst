@@ -32,7 +32,9 @@ Common-mode pair out of its range
 Common mode not settled after a short reset at slow_cold
    With six reset periods the first conversion started at 0.737 V of output common mode and
    its residue was 0.15 mV from its final value. The common-mode pair's tail was raised to 2.5
-   bias units (common-mode unity gain 1.05 MHz to 1.44 MHz), and reset lasts 20 periods.
+   bias units (common-mode unity gain 1.05 MHz to 1.44 MHz), and reset lasted 20 periods. The
+   whole-macro bench now holds reset for 8.75 periods (see Whole-macro run time), which leaves
+   0.658 V at slow_cold with the stronger common-mode pair.
 
 stb bench operating point at slow_cold
    The operating point of the stability deck failed after the common-mode pair changed. A
@@ -169,6 +171,35 @@ Whole-macro run time
    within 5 ns of a clock edge, and this remains open. Giving the configurations of
    `make test` fixed shares of the eight cores (five for the macro, two for the mdac) did not
    help: the bench took 683 s to 754 s a corner and the whole run 17 min 23 s.
+
+   A later profile of the typical run deck by hand (ngspice rusage, wrdata of the timepoints)
+   placed the time as follows. The circuit has 2,587 equations and 555 PSP instances (sardac
+   242, the drawn mdac with ota, cmfb and their dummies 153, subadc 66, steer 49, sarcomp 27,
+   bias 14), and the kit's subcircuits give every instance a model card of its own. Device
+   evaluation took 87 % of the time at about 4 Newton iterations a timepoint, and a fifth of
+   the timepoints were rejected. Of 15,348 accepted timepoints the 20.75 reset periods took
+   2,161 and each frame about 1,420, of which the SAR half took 1,000: about 45 at each DAC
+   update, where the interlocked gates of break-before-make switch four in series in 20 ps
+   steps, and about 60 at each strobe, where the low-noise comparator integrates and
+   regenerates over 110 ns. An amplify half period took about 17. The count follows the
+   circuit's own edges, so loosening the numerics was tried on the first 13.5 us (conversion 0
+   included) and on whole runs, against gear at reltol 2e-4, which agreed with the bench's
+   setting within 2 uV of residue:
+
+   * trapezoidal with xmu = 0.45: 28 % fewer iterations, but the residues moved by 0.06 mV
+     to 0.15 mV, one code moved by one LSB', and the typical code error rose to 1.015 LSB.
+   * chgtol of 4e-14 to 1e-13: 21 % to 33 % fewer timepoints, residue moved by 0.13 mV; 2e-14
+     stopped on 'timestep too small'.
+   * xtrtol of 9 and 10: 5 % and 9 % fewer iterations, and four codes moved by one LSB'.
+   * vntol 1e-5, 1 ps bridge delays, 2 ns bridge edges, no reference decoupling, a 5 ohm
+     reference source: under 2 % each.
+
+   None was kept. What was kept is a shorter reset: 8.75 periods of toggling instead of 20.75,
+   which saves 12 periods of the most expensive kind (about 104 timepoints a period). The
+   output common mode at the end of the first sampling phase is then 0.614 V at typical, 0.658
+   V at slow_cold and 0.584 V at fast_hot, and the code errors are 0.685, 1.022 and 1.007 LSB
+   (runs by hand and `signoff sim` on the extracted core). The bench took 8 min 43 s at
+   fast_hot and 9 min 22 s at slow_cold with `signoff sim` while four other simulations ran.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run

@@ -87,8 +87,8 @@ Findings
      - After the supply ramp the switched-capacitor CMFB needs 17 conversions to settle when
        it refreshes once a conversion.
      - check rows, run time
-     - While RST_N is low the logic alternates phi1 and phi2 every period. The bench holds
-       reset for 20 periods.
+     - While RST_N is low the logic alternates phi1 and phi2 every period. The whole-macro
+       bench holds reset for 8.75 periods.
      - The adc bench prints cm_reset_v at every corner.
    * - R10
      - A code-density test shows DNL of +1 and -1 near codes 250 and 774 at Delta = +-0.4 %,
