@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := signoff/ikatrimadc.limits.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: setup cosim adc adc-inputs adc-mismatch test pytest signoff pending clean layout layout-png crossed
+.PHONY: setup cosim adc adc-inputs adc-mismatch test pytest signoff pending clean layout layout-png crossed plots model-margins
 
 setup: $(VENV)/.done cosim
 
@@ -24,7 +24,7 @@ pytest: $(VENV)/.done
 
 # The configurations run side by side, each printing its report when it ends, so the short
 # analog ones finish within the models configuration's run.
-signoff: setup layout pending
+signoff: setup layout model-sim pending
 	@$(MAKE) --no-print-directory --keep-going --output-sync=target -j $(words $(RUNS)) $(RUNS:signoff/%.toml=signoff-%)
 
 signoff-%:
@@ -42,6 +42,18 @@ cosim: build/cosim/ikatrimadc_cosim.vvp
 build/cosim/ikatrimadc_cosim.vvp: $(RTL) tb/ikatrimadc_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s ikatrimadc_cosim -o $@ $^
+
+# the logic with the real-number model, for long captures
+MODEL := model/ikatrimadc_model.sv model/ikatrimadc_run.sv
+
+.PHONY: model-sim
+
+model-sim: build/model/ikatrimadc_run
+
+build/model/ikatrimadc_run: $(RTL) $(MODEL)
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -j 2 \
+		--top-module ikatrimadc_run -Mdir build/model/obj -o ../ikatrimadc_run $^
 
 # ota, cmfb and mdac from the kit's pcells
 layout:
@@ -64,6 +76,33 @@ adc-mismatch: setup layout
 # crossings of process, supply and temperature outside ci, recorded in doc/crossed_corners.rst
 crossed:
 	crossed/run.sh
+
+.PHONY: logic flow
+
+# the logic's self-checking bench around the model and its reset test, in icarus
+logic:
+	benches/logic.sh
+
+# the logic through the kit's stock openroad flow, with slack at the slow and fast corners
+flow:
+	benches/flow.sh
+
+# a characterisation at typical on the extracted core, through the model bench
+CHARACTERISED := build/char/spec/model/typical/char/model.params
+
+$(CHARACTERISED): | setup layout model-sim
+	signoff sim signoff/ikatrimadc.toml model --corner typical --samples 0 --out build/char
+
+# the datasheet's plots of the model: trimmed spectra, dnl and inl, residue transfer
+plots: $(CHARACTERISED) layout-png
+	$(VENV)/bin/pip install -q -e ".[plot]"
+	$(VENV)/bin/python -m ikatrim.plots $(CHARACTERISED)
+
+# the model with +-10 mV of mdac offset and with the comparator at its noise limit,
+# recorded in doc/model_margins.rst
+model-margins: $(CHARACTERISED)
+	$(VENV)/bin/python -m ikatrim.margins $(CHARACTERISED) \
+		--source "the model bench's characterisation at typical (make model-margins)"
 
 clean:
 	rm -rf build

@@ -299,3 +299,36 @@ Sign of D in the correction
 Whole-macro run stopped in a comparator's regeneration
    The transient stopped with 'timestep too small' at typical, and at fast_hot, with the
    trapezoidal method. The deck uses the gear method and rshunt = 1e12 (1 pA a volt).
+
+Model, trim and flow
+--------------------
+
+Summing-node parasitic read at a rail
+   The capacitor bench's circuit, reused to read the summing-node parasitic, forces the OTA's
+   outputs and leaves its first stage at a rail (0.05 V at slow_cold), where the input
+   devices' capacitance reads 120 fF. The parasitic is read in a servoed amplify setup
+   (benches/char/summing_node.sp): 65.6 fF at typical and 63.4 fF at slow_cold, a feedback
+   factor of about 0.445.
+
+Model noise repeated in Verilator
+   Every noise draw of the model gave the same value in Verilator 5.046, which restarted the
+   seed at every draw of a seed variable that only the model wrote. The seed is a public
+   variable, and tests/test_model.py checks the sampling and OTA noise levels.
+
+Mismatch draws of one sample differ between decks
+   The same sample gave C1p = 254.695 fF in the capacitor bench and 254.823 fF in the
+   summing-node deck, because each deck draws its own mismatch. C1 and C2 come from the
+   capacitor bench alone, so the model's Delta is the trim row's reference.
+
+Trim estimate without noise
+   On a noiseless ideal converter each level gives one code a mode, and eight steps of
+   1.125 LSB' cover eight fractional positions, so a set resolves the mode difference to
+   1/8 LSB'. At Delta = +-0.4 % the estimate is 0.016 % to 0.0175 % off (word 137 against
+   131). Input noise spreads the codes and the bias cancels over the set: at 0.2 LSB' of
+   noise the error stays within 0.005 %. The noiseless case of tests/test_trim.py stays in
+   as a listed miss (xfail).
+
+Flow run time
+   The first flow runs took 13 to 20 minutes, most of it in pin access and detailed routing
+   at the default density. Placement padding of two sites (global) and one (detailed), area
+   mapping in ABC and 30 % utilization bring it to about 4.5 minutes.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, and again later on a
 second reading of the plan and the specification. Each finding below was shown with a failing
 case. The table gives the fix and the test or run that covers it. Where that test comes with a
-part that is not built yet, the entry says so, and the part stands in signoff/pending.
+part that is not built, the entry says so, and the part stands in signoff/pending.
 
 Findings
 --------
@@ -25,17 +25,19 @@ Findings
      - binding row (SNDR)
      - DOUT carries two fractional bits (12 bits, quarter LSB') and SNDR is computed on all
        twelve.
-     - cfcs_correct forms the 12-bit DOUT now. The pytest of the correction on an ideal model
-       and the logic bench's fractional case come with the model and the logic bench (not
-       built yet).
+     - cfcs_correct forms the 12-bit DOUT. tests/test_spectrum.py
+       (test_fraction_bits_beat_ten_bit_rounding: 1.6 dB to 1.7 dB better on an ideal
+       converter at Delta = 0.4 %) and the logic bench's fractional case (DOUT 3203 and 3201
+       at DELTA_TRIM = +-100).
    * - R2
      - At full scale the residue reaches the SAR's full range, so any input-referred offset
        clips a full-scale sine (2 mV gives 57.1 dB).
      - binding row (SNDR)
      - The SAR samples on fewer units than it converts with, which leaves over-range codes at
        both ends (now K = 240, see R11). The SNDR row runs three mismatch samples a corner.
-     - The adc bench converts +-0.49 V in both modes. The SNDR row's samples come with the
-       model (not built yet).
+     - The adc bench converts +-0.49 V in both modes. sndr_post_trim runs three mismatch
+       samples a corner through the model, and `make model-margins` converts with +-10 mV of
+       injected offset (doc/model_margins.rst).
    * - R3
      - A full-scale input drives each OTA output to 0.35 V and 0.85 V. The OTA gain falls at
        the swing ends, the finite-gain error is 0.28 LSB, and the worst settling step is the
@@ -44,37 +46,41 @@ Findings
      - The OTA is held to 60 dB at 0.25 V a side at slow_cold. The settling bench steps from
        shorted outputs to a full-scale residue with the SAR load holding the opposite
        pattern.
-     - ota_gain (gain_swing_db) and settling benches. The model's gain over the swing comes
-       with the model (not built yet).
+     - ota_gain (gain_swing_db) and settling benches. The model solves the OTA's static
+       transfer over the swing in closed loop (see R20).
    * - R4
      - A trim level at 0.15 V with a sub-ADC threshold 1.2 sigma away splits D, and the
        estimate becomes 0.29 Delta.
      - binding row (trim)
      - Levels at 0.55 VREF to 0.70 VREF from zero. The procedure refuses a level outside its
        segment's window and outliers.
-     - The trim procedure and its pytest (threshold moved by 60 mV, level at 0.15 V refused)
-       are not built yet.
+     - ikatrim/trim.py and tests/test_trim.py
+       (test_level_near_a_moved_threshold_is_refused).
    * - R5
      - Trim levels whose codes straddle the SAR's major carries keep the carry's mismatch in
        the estimate, and 75 % of samples miss 0.02 %.
      - binding row (trim)
      - At least eight levels a side in steps of 1.125 LSB', away from S = 128, 256 and 384,
        with the SAR weights of each mismatch sample in the model.
-     - The trim bench at Delta = +-0.25 % and +-0.4 % with SAR mismatch is not built yet.
+     - The model takes each sample's SAR bit capacitances from the characterisation. The
+       trim bench (trim_accuracy, own Delta of three samples a corner) and the model bench
+       (trim_error_forced, +-0.4 % on the same samples) judge the estimate. No run at
+       +-0.25 % was made.
    * - R6
      - The flat extraction of mdac has no OTA input port, so the OTA gain cannot be measured
        on the extracted core.
      - binding row cannot run
      - ota is its own cell inside mdac and is extracted on its own. The gain and stability
        benches hold the ota cell with its mdac loads.
-     - ota_gain and stb hold the ota cell now (schematic). Its layout is not drawn yet.
+     - ota_gain and stb hold the ota cell, extracted from its own layout.
    * - R7
      - The SAR's top-plate parasitic attenuates the residue by k = 0.9 at the comparator, so
        0.6 mV there is 0.33 mV at VIN, and the margin at the limit disappears.
      - margin (SNDR)
      - The budget divides by k, and the comparator's target is 0.3 mV.
-     - comp_noise bench (an estimate from .noise). The model at the comparator's limit is not
-       built yet.
+     - comp_noise bench (an estimate from .noise). The model carries k from the SAR's
+       characterised capacitances, and `make model-margins` converts with the comparator at
+       0.6 mV (doc/model_margins.rst).
    * - R8
      - At 1.08 V a short transmission gate is nearly off near mid-rail (14 to 96 kohm), and
        tracking a full-scale sine through it gives 53.8 dB.
@@ -82,7 +88,9 @@ Findings
      - Switches that pass VIN or the residue are sized for on-resistance flat within 2 kohm
        over 0.35 V to 0.85 V at slow_cold and 1.08 V, with longer channels.
      - The measured on-resistance is written beside the switches in mdac and sardac. The
-       tracking transient in the model is not built yet.
+       model carries a linear tracking time constant from a step transient of the mdac
+       (benches/char/tracking.sp), so it shows the tracking delay and loss but not the
+       switches' distortion.
    * - R9
      - After the supply ramp the switched-capacitor CMFB needs 17 conversions to settle when
        it refreshes once a conversion.
@@ -95,7 +103,8 @@ Findings
        because the raw code has one-LSB resolution at the segment edges.
      - stretch
      - None within a 9-bit backend. The row is a stretch row and is reported as measured.
-     - The model's code-density run is not built yet.
+     - The model bench prints dnl_lsb at the sample's own Delta (row dnl_stretch), and
+       `make model-margins` records dnl_forced_lsb at +-0.4 % (doc/model_margins.rst).
    * - R11
      - With K = 248 the largest X is 503.5 against a full scale of 496, so only 8 mV of
        input-referred offset fits before a full-scale sine clips. A part with 12 mV of offset
@@ -105,8 +114,8 @@ Findings
      - The 16-unit capacitor holds VCM during tracking instead of the 8-unit one, so K = 240.
        The margin becomes 15.5 codes (16.1 mV at VIN), LSB' = VREF/480 = 1.042 mV, and the
        quantization noise rises from 291 uV to 301 uV. The trim steps stay at 1.125 LSB'.
-     - sardac, cfcs_correct and the adc bench use K = 240. The SNDR row with injected offsets
-       comes with the model (not built yet).
+     - sardac, cfcs_correct and the adc bench use K = 240. `make model-margins` converts
+       with +-10 mV of injected offset (doc/model_margins.rst).
    * - R12
      - Nine DAC bits drive eight binary capacitors and a dummy. Switched in opposite senses on
        both sides, the dummy has the weight of dac[1], so the ninth trial repeats a decided
@@ -170,26 +179,33 @@ Findings
      - The caps bench measures C1 and C2 of each side through the mdac's own switches and
        prints Delta = (C1p/C2p + C1n/C2n)/2 - 1 as its figure, with each side's as a note.
      - caps, with the rows capacitor_delta_nominal, capacitor_delta_mismatch and
-       capacitor_delta_mismatch_corners. The pytest of the trim's reference with +0.3 % and
-       -0.1 % a side comes with the trim procedure (not built yet).
+       capacitor_delta_mismatch_corners. tests/test_trim.py (test_delta_from_caps_mean_of_sides,
+       +0.3 % and -0.1 % a side give 0.1 %), and the trim bench takes its reference the same
+       way.
    * - R19
      - An outlier test per trim level breaks the averaging over code positions.
      - binding row (trim)
      - Outliers are judged per whole set of levels.
-     - The trim procedure is not built yet.
+     - tests/test_trim.py (test_noisy_set_within_tolerance, within 0.005 % at 0.2 LSB' of
+       noise; test_set_with_a_level_missing_is_refused).
    * - R20
      - Small-signal gain at three points cannot give 0.5 mV of agreement between model and
        transistors.
      - locked row (agreement)
      - The ota_gain deck prints the static input against the output at eleven points over
        +-0.5 V differential (transfer_vod0..10, transfer_vid_uv0..10) on the extracted ota.
-     - ota_gain. The model that solves it in closed loop is not built yet.
+     - ota_gain, and the model, which solves the transfer in closed loop with the measured
+       feedback factor (tests/test_model.py, test_finite_gain_in_closed_loop); the agree
+       bench (model_agreement).
    * - R21
      - The model, trim and agree benches and three analog configurations do not fit a
        30-minute CI run one after another.
      - run time
      - The analog configurations run beside the models configuration in `make test`. The
-       model, trim and agree benches are not built yet.
+       trim bench skips the settling and tracking characterisation, the model bench prints
+       its own trim error at +-0.4 %, and captures run in Verilator. One characterisation
+       took 4.3 min at slow_cold on the extracted core (2.1 min without settling and
+       tracking) with four other simulations on the machine.
      - The CI run time in the README.
 
 Budgets after R11

@@ -91,8 +91,9 @@ Set up and pass the tests (pytest, then `signoff run` on each configuration in s
     make setup && make test
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-Icarus Verilog 13, KLayout and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is
-SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the rows listed in
+Icarus Verilog 13, Verilator 5, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS
+is signed off. A run that ends SIGNOFF OPEN has failed only on the rows listed in
 signoff/pending, which `make test` prints.
 
 Other targets, whose results are recorded in doc/ (failures too):
@@ -104,38 +105,16 @@ Other targets, whose results are recorded in doc/ (failures too):
 | `make crossed` | runs the short benches at the crossed corners into doc/crossed_corners.rst |
 | `make adc-mismatch` | converts at three mismatch samples into doc/adc_mismatch.rst |
 | `make adc-inputs` | converts the deck's second set of eight inputs at typical |
+| `make model-sim` | builds the real-number model with the RTL in Verilator (build/model/) |
+| `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
+| `make flow` | the logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners |
+| `make model-margins` | the model with +-10 mV of MDAC offset and with the comparator at its noise limit, into doc/model_margins.rst |
+| `make plots` | the datasheet's plots of the model (doc/spectrum_trimmed.png, doc/dnl_inl.png, doc/residue_transfer.png) |
 
-## Transfer
+## Datasheet
 
-VIN = VINP - VINN spans -VREF to +VREF with VREF = VREFP - VREFN. The sub-ADC decides D = +1
-above +VREF/4, -1 below -VREF/4, else 0. In mode A (C2 in feedback) the residue is
-2 VIN - D VREF + Delta (VIN - D VREF), and mode B swaps C1 and C2. The SAR samples the residue
-on 240 of its 256 units (the 16-unit capacitor holds VCM while the others track), so its 9-bit
-code S spans +-256/240 VREF of residue. The logic forms
-
-    X = 240 D + S - 255.5                    (LSB' = VREF / 480 = 1.042 mV at VIN)
-    X_corrected = X - m (Delta / 2) (S - 255.5 - 240 D),   m = +1 in mode A, -1 in mode B
-    DOUT = 4 X_corrected + 2048              (12 bits, offset binary, two fractional bits)
-
-with Delta = DELTA_TRIM x 2^-15. A full-scale input gives DOUT[11:2] = 512 +- 480, so 15.5 codes
-at each end are over-range and absorb up to 16 mV of untrimmed input offset.
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDDA, VSSA | supply | analog, 1.08 V to 1.32 V |
-| VDDD, VSSD | supply | logic, same range |
-| VREFP, VREFN, VCM | input | 0.85 V, 0.35 V and 0.6 V |
-| VINP, VINN | input | 1 V peak-to-peak differential about VCM |
-| CLK | input | 4 MHz |
-| RST_N | input | asynchronous reset, active low |
-| TRIM_MODE | input | 1: the LFSR picks the CFCS mode of each conversion |
-| MODE_B | input | with TRIM_MODE = 0, 1 selects mode B, else mode A |
-| DELTA_TRIM[9:0] | input | Delta for the correction, two's complement, LSB 2^-15 |
-| DOUT[11:0] | output | corrected code in quarter LSB', offset binary |
-| DVALID | output | high for one period when DOUT is new |
-| TEST_OUT | output | CFCS mode of the conversion on DOUT (1 = mode B), the LFSR bit in trim mode |
+doc/datasheet.rst gives the pins, the transfer, the timing, the production trim procedure and
+every row at each corner with its source, with the plots of the model and the drawn core.
 
 ## Repository
 
@@ -143,11 +122,13 @@ at each end are over-range and absorb up to 16 mV of untrimmed input offset.
 |---|---|
 | spice/ | one cell a file: bias, ota, cmfb, steer, mdac, subcomp, subadc, sarcomp, sardac and the top ikatrimadc |
 | layout/ | the KLayout script that draws ota, cmfb and mdac from the kit's PCells |
-| benches/ | ngspice decks of the transistor rows and their scripts |
+| benches/ | ngspice decks of the transistor rows, the model's characterisation decks (char/), and the logic and flow bench scripts |
 | crossed/ | the crossed-corner configuration and its run script |
 | rtl/ | logic in SystemVerilog |
-| tb/ | the co-simulation wrapper of the logic for ngspice's d_cosim |
-| ikatrim/ | Python measurement code |
+| tb/ | the co-simulation wrapper of the logic for ngspice's d_cosim, the logic's self-checking bench and its reset test |
+| model/ | the real-number SystemVerilog model of the analog part and its Verilator run bench |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and run script of the logic |
+| ikatrim/ | Python: characterisation, model runs, spectrum, code density, trim procedure, the model's command benches |
 | signoff/ | the sign-off configurations (ikatrimadc, and ota, cmfb and mdac for the drawn cells), the locked limits' copy and the pending list |
 | tests/ | pytest cases (cases/ holds the inputs written here, faults/ the planted faults) |
-| doc/ | design review table, design notes, crossed corners, mismatch runs and the layout picture |
+| doc/ | datasheet, design review table, design notes, crossed corners, mismatch runs, model margins and plots |
