@@ -17,9 +17,11 @@ $(VENV)/.done: pyproject.toml
 adc: setup layout
 	signoff sim signoff/ikatrimadc.toml adc --corner typical
 
-test: setup pytest signoff
+# pytest runs beside the sign-off; both take the model's binary from one build
+test: setup
+	@$(MAKE) --no-print-directory -j 3 --output-sync=target pytest signoff
 
-pytest: $(VENV)/.done
+pytest: $(VENV)/.done model-sim
 	$(VENV)/bin/python -m pytest -q
 
 # The configurations run side by side, each printing its report when it ends, so the short

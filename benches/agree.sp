@@ -59,11 +59,13 @@ vdp dp 0 pwl(0 0 {tdplus} 0 {tdplus+1n} {vdd})
 vdn dn 0 pwl(0 0 {t0+tf-1n} 0 {t0+tf} {vdd} {tdzero} {vdd} {tdzero+1n} 0)
 
 * The sar holds a mid-scale word, so that its bottom plates come back from half vrefp and half
-* vrefn when tracking starts.
+* vrefn when tracking starts. Its msb is driven from a source after the ramp, because tied to the
+* ramping supply it stopped the run at slow_cold on 'timestep too small' at vbn.
+vdac8 dac8 0 pwl(0 0 {3*tp} 0 {3*tp+1n} {vdd})
 xsteer phi2 dp dn modeb fb2_n fb1_n r1p_n r1n_n r1z_n r2p_n r2n_n r2z_n vdda 0 steer
 xmdac vinp vinn resp resn vrefp vrefn vcm vcmi phi1 phi1e phi2 fb2_n fb1_n r1p_n r1n_n r1z_n
 + r2p_n r2n_n r2z_n vbn vbp vbcm vdda 0 mdac
-xsar resp resn topp topn vrefp vrefn vcm trk trke vdda 0 0 0 0 0 0 0 0 vdda 0 sardac
+xsar resp resn topp topn vrefp vrefn vcm trk trke dac8 0 0 0 0 0 0 0 0 vdda 0 sardac
 
 bres res 0 v = v(resp) - v(resn)
 

@@ -332,3 +332,30 @@ Flow run time
    The first flow runs took 13 to 20 minutes, most of it in pin access and detailed routing
    at the default density. Placement padding of two sites (global) and one (detailed), area
    mapping in ABC and 30 % utilization bring it to about 4.5 minutes.
+
+OTA noise of the model at fast_hot
+   The first characterisation gave 0.88 mV rms of residue noise at fast_hot against 0.33 mV at
+   typical, and the model's post-trim SNDR fell to 55.6 dB to 55.9 dB there, under the 56 dB
+   row. The output spectrum fell as 1/f in amplitude below 1 kHz (0.21 mV/rtHz at 15 Hz, 0.81
+   mV rms below 1 kHz): the junction leakage noise of the off reset switches integrated on the
+   floating summing nodes of the .noise deck as a random walk. In the circuit the summing nodes
+   are reset every conversion, which bounds that walk to a few uV. The integral now starts at
+   fs / (2 pi), which gives 0.33 mV at fast_hot and leaves out about 0.08 mV of the ota's own
+   flicker noise below it.
+
+Trim refused good captures at slow_cold
+   Two of nine mismatch samples (slow_cold sample 1 in the model and trim benches) were
+   refused as outliers: the two sides' estimates lay 0.0168 % apart with 0.013 % allowed,
+   while their mean was within 0.0008 % of the capacitor bench's Delta. The MDAC's offset
+   differs between the modes by up to 34 uV of residue in the characterised samples (23 uV
+   in that one), which moves the sides' estimates in opposite senses and drops out of their
+   mean. The allowance takes a mode-dependent offset of 100 uV into account.
+
+Agreement deck stopped at slow_cold
+   With the SAR DAC's msb tied to the ramping supply the agreement deck stopped at 0.18 us at
+   slow_cold on 'timestep too small' at vbn. The msb is driven from a source after the ramp.
+
+Flow under make test
+   The stock flow stopped in CI with 'No rule to make target 2_1_floorplan.sdc', because its
+   makefile ran under the jobserver of `make test`, which runs the configurations with -j. The
+   flow script drops the flags of a parent make.

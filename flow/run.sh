@@ -14,6 +14,9 @@ for tool in make yosys openroad klayout awk; do
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
 
+# The flow's makefile is not safe under a parent make's jobserver (make test runs the
+# configurations with -j), so the flags of any parent make are dropped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
 flow_variable() {

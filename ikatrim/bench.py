@@ -19,6 +19,8 @@ DENSITY_AMPLITUDE = 0.51
 DENSITY_CONVERSIONS = 2**17
 FORCED_DELTA = (0.004, -0.004)
 AGREE_INPUTS = (-0.45, -0.30, -0.20, -0.05, 0.05, 0.20, 0.30, 0.45)
+IDEAL = characterise.ROOT / "model" / "ideal.params"
+SAR_STEP = next(step for step in characterise.STEPS if step.name == "sardac_caps")
 AGREE_STEP = characterise.Step(
     "agree",
     "benches/agree.sp",
@@ -115,8 +117,10 @@ def agree_bench(header, netlist, folder):
     spice = characterise.spice_environment(folder)
     transistor = characterise.run_step(AGREE_STEP, header.read_text(), netlist.resolve(),
                                        folder, spice)
-    # the inputs are dc, so the tracking error of the input network plays no part
-    parameter_file = characterise.characterise(header, netlist, folder / "char", ("tracking",))
+    # The inputs are dc, so the input network's tracking error plays no part, and the settling
+    # remainder (about 2e-5 of the step, under 10 uV here) is far below the agreement sought.
+    parameter_file = characterise.characterise(header, netlist, folder / "char",
+                                               characterise.SKIPPABLE)
 
     model = {}
     for mode_b in (False, True):
@@ -146,7 +150,33 @@ def residue_differences(transistor, model):
     return worst
 
 
-BENCHES = {"model": model_bench, "trim": trim_bench, "agree": agree_bench}
+def sar_bench(header, netlist, folder):
+    """Code density of the model with the SAR DAC's characterised capacitances and every other
+    parameter ideal, noise off: a short model row on the SAR backend alone."""
+    binary()
+    spice = characterise.spice_environment(folder)
+    header_text = header.read_text()
+    figures = characterise.run_step(SAR_STEP, header_text, netlist.resolve(), folder, spice)
+    values = params.read(IDEAL)
+    values["temp_k"] = characterise.temperature_k(header_text)
+    for side in ("cp", "cn"):
+        for bit in range(params.SAR_BITS):
+            values[f"sar_{side}_{bit}"] = figures[f"sar_{side}_{bit}"]
+    if abs(values["sar_cn_0"]) < 1e-3 * figures["sar_cp_0"]:
+        values["sar_cn_0"] = 0.0
+    for name in ("sar_chold_p", "sar_chold_n", "sar_ctop_p", "sar_ctop_n"):
+        values[name] = figures[name]
+    parameter_file = folder / "sar.params"
+    params.write(parameter_file, values, ["ideal except the sar dac, from the sardac_caps step"])
+    records = model_run.sine_records(parameter_file, folder / "sine_sar.txt",
+                                     amplitude=DENSITY_AMPLITUDE, delta_trim=0, seed=None,
+                                     conversions=DENSITY_CONVERSIONS)
+    dnl, code = density.code_density(np.array([record.dout for record in records])).worst_dnl
+    print(f"sar_dnl_code = {code}")
+    print(f"dnl_lsb = {dnl:.4f}")
+
+
+BENCHES = {"model": model_bench, "trim": trim_bench, "agree": agree_bench, "sar": sar_bench}
 
 
 def main(argv=None):

@@ -24,6 +24,7 @@ WORD_MIN = -(2 ** (WORD_BITS - 1))
 WORD_MAX = 2 ** (WORD_BITS - 1) - 1
 
 OFFSET_BUDGET_V = 16.1e-3
+MODE_OFFSET_V = 100e-6
 OUTLIER_SIGMAS = 5.0
 PLAN_MATCH_V = 1e-6
 
@@ -283,13 +284,18 @@ def estimate(levels, plan=None):
     delta = _delta((d_pos - d_neg) / (u_pos - u_neg))
 
     # The sides may differ by what such an offset within the over-range, the quantization left
-    # over a set and five sigma of noise can give. More than that refuses the whole capture.
+    # over a set and five sigma of noise can give, and by an MDAC offset that differs between
+    # the modes (their switches inject different charge). That one adds the same difference to
+    # every level, so it moves the two sides' estimates in opposite senses and drops out of
+    # Delta. MODE_OFFSET_V is residue-referred, about three times the largest seen in the
+    # characterised mismatch samples (34 uV). More than all that refuses the whole capture.
     ratio = (d_pos - d_neg) / (u_pos - u_neg)
     ratio_pos, ratio_neg = d_pos / u_pos, d_neg / u_neg
     offset_lsb = OFFSET_BUDGET_V / LSB_PRIME
+    mode_offset_lsb = MODE_OFFSET_V / (2 * LSB_PRIME)
     tolerance = (
-        (abs(ratio) * offset_lsb + q_pos) / abs(u_pos)
-        + (abs(ratio) * offset_lsb + q_neg) / abs(u_neg)
+        (abs(ratio) * offset_lsb + q_pos + mode_offset_lsb) / abs(u_pos)
+        + (abs(ratio) * offset_lsb + q_neg + mode_offset_lsb) / abs(u_neg)
         + OUTLIER_SIGMAS * math.sqrt(var_pos / u_pos ** 2 + var_neg / u_neg ** 2)
     )
     if abs(ratio_pos - ratio_neg) > tolerance:

@@ -7,10 +7,15 @@ mdac residue noise in the amplify phase
 
 * an estimate from .noise: the mdac is linearised in the amplify phase of mode a at d = 0 (c2 in
 * feedback through its own switches, c1 on vcm) with the sar's tracking banks as load, and the
-* differential output noise is integrated from the bin width of a 2^14-sample record up to
-* 10 GHz, far past the closed loop's bandwidth. The summing nodes and cmc get their operating
-* point from servos through inductors, which carry no noise and are open above 1 Hz. The load
-* has no top-plate switch, whose noise belongs to the sar's own kT/C.
+* differential output noise is integrated from fs / (2 pi) up to 10 GHz, far past the closed
+* loop's bandwidth. The summing nodes and cmc get their operating point from servos through
+* inductors, which carry no noise and are open above 1 Hz. The load has no top-plate switch,
+* whose noise belongs to the sar's own kT/C.
+* The integral starts at fs / (2 pi) because the summing nodes float here, so the junction
+* leakage noise of their off reset switches integrates into a 1/f^2 random walk (0.81 mV below
+* 1 kHz at fast_hot), while the circuit resets them every conversion. The ota's own flicker
+* noise below that frequency is left out with it; at fast_hot everything between 10 kHz and
+* fs / (2 pi) adds about 0.08 mV in quadrature.
 .option sparse
 
 vdda vdda 0 {vdd}
@@ -45,7 +50,7 @@ lcmc cmcd xmdac.cmc 1e12
 
 .nodeset v(resp)={vcm} v(resn)={vcm} v(xmdac.sp)={vcm-0.05} v(xmdac.sn)={vcm-0.05} v(xmdac.cmc)={vcm}
 
-.csparam fmin = {fclk/16/16384}
+.csparam fmin = {fclk/16/(2*3.14159265)}
 
 .control
 op
