@@ -50,7 +50,8 @@ Pins
      - 4 MHz, 50 % duty cycle
    * - RST_N
      - input
-     - asynchronous reset, active low, held for at least 9 periods after the supplies are up
+     - asynchronous reset, active low, held for at least 9 clock periods once the supplies
+       are up (the whole-macro bench releases it 8.75 periods after a 1 us supply ramp)
    * - TRIM_MODE
      - input
      - 1: a 14-bit LFSR picks the CFCS mode of every conversion
@@ -152,12 +153,48 @@ level's quantization bias cancels only over the whole set.
 Performance
 -----------
 
+The table gives every row of the sign-off at each corner, with its limit and the source of its
+figure, from the clean-clone CI run of 31bf392 on 2026-12-20 (doc/results.rst, generated from
+that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
+them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
+extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme).
+
 .. include:: results.rst
+
+One binding row is missed: the post-trim SNDR at two of three mismatch samples at slow_cold
+(55.44 dB and 55.57 dB against 56 dB). There the model carries the SAR comparator's noise at
+-40 C, which the .noise estimate puts at 0.50 mV to 0.85 mV in those samples; the row stands
+open. The stretch row of 59 dB is met at typical only.
 
 Supply current, area and figure of merit
 ----------------------------------------
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - analog supply current (VDDA, reference excluded), typical
+     - 19.0 uA (22.8 uW at 1.2 V)
+     - whole-macro bench, extracted core, CI run of 31bf392
+   * - the same at slow_cold and fast_hot
+     - 14.4 uA and 25.4 uA
+     - whole-macro bench by `signoff sim`, 2026-12-20
+   * - drawn core (mdac with ota and cmfb), bounding box
+     - 20442 um2 (180.8 um x 113.1 um)
+     - layout
+   * - logic, standard cells after the stock flow
+     - 19741 um2 at 37 % utilization
+     - flow bench, CI run of 31bf392
+   * - Walden figure of merit, P / (2^ENOB fs), analog supply only
+     - 121 fJ a conversion step
+     - 22.8 uW, 59.3 dB of post-trim SNDR at typical from the model (ENOB 9.56)
+
+The SAR DAC, the sub-ADC, the comparators, the bias and the steering decode are not drawn yet,
+so the macro's total area is not known. The logic's and the reference's currents were not
+simulated.
 
 Plots
 -----
@@ -166,17 +203,17 @@ Plots
 
    Spectrum of DOUT[11:0] after trim at Delta = +0.4 % and -0.4 %, model at typical,
    2^14 samples of a full-scale sine at fs/sqrt(101), Kaiser window with beta 20
-   (`make plots`).
+   (`make plots` on the model bench's characterisation at typical, 2026-12-20).
 
 .. figure:: dnl_inl.png
 
    DNL and INL of DOUT[11:2] from a code-density test of 2^17 samples after trim, model at
-   typical with the sample's own Delta (`make plots`).
+   typical with its own Delta (`make plots`, same characterisation).
 
 .. figure:: residue_transfer.png
 
    Residue against VIN in both CFCS modes and their difference, model at typical without
-   noise (`make plots`).
+   noise (`make plots`, same characterisation).
 
 .. figure:: mdac_layout.png
 

@@ -200,6 +200,10 @@ Whole-macro run time
    V at slow_cold and 0.584 V at fast_hot, and the code errors are 0.685, 1.022 and 1.007 LSB
    (runs by hand and `signoff sim` on the extracted core). The bench took 8 min 43 s at
    fast_hot and 9 min 22 s at slow_cold with `signoff sim` while four other simulations ran.
+   In the two clean-clone CI runs that followed, which also carry the model, trim and
+   agreement benches, it took 11.0, 11.2 and 10.3 min (fb28b6a) and 9.5, 10.4 and 9.9 min
+   (31bf392) at typical, slow_cold and fast_hot, so the 10-minute aim is still missed at
+   slow_cold, and this stays open.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
@@ -359,3 +363,12 @@ Flow under make test
    The stock flow stopped in CI with 'No rule to make target 2_1_floorplan.sdc', because its
    makefile ran under the jobserver of `make test`, which runs the configurations with -j. The
    flow script drops the flags of a parent make.
+
+SAR comparator noise at -40 C in the model
+   The model takes the SAR comparator's noise at each corner's own temperature. At slow_cold
+   (ss, 1.08 V, -40 C) the comparator noise deck gives 0.56 mV without mismatch and 0.50 mV to
+   0.85 mV at the three mismatch samples, against 0.31 mV at 27 C and 0.24 mV at 85 C on the
+   same corner. With it the post-trim SNDR of two slow_cold samples is 55.44 dB to 55.57 dB,
+   under the 56 dB row, while every other run gives 57.3 dB or more. The figure is an estimate
+   from .noise at the latch's static balance, and its rise at cold has not been traced to a
+   device or checked against a transient; the row stands in signoff/pending.

@@ -154,9 +154,11 @@ Findings
        weakly driven node stopped the run at fast_hot, is replaced by a reset timed by the
        logic.
      - The adc bench's run times in the README, and `make adc-inputs` with a second set of
-       inputs, which takes the same time as the bench's own. The bench still takes 12 to 13
-       min a corner under CI's load with the drawn core's extraction, over the 10-minute aim,
-       and stays open.
+       inputs, which takes the same time as the bench's own. A profile placed the time in the
+       device evaluation of 555 PSP instances at the circuit's own edges; looser numerics
+       moved codes and were dropped, and the reset was cut from 20.75 to 8.75 periods. The
+       bench still takes 9.5 to 10.4 min a corner under CI's load (clean-clone CI of
+       31bf392), over the 10-minute aim at slow_cold, and stays open.
    * - R16
      - gp = NAND(refon, dac) and gn = NOR(refoff, dac) switch on the same edge, so the VREFP
        and VREFN switches of one bottom plate overlap.
@@ -205,7 +207,10 @@ Findings
        trim bench skips the settling and tracking characterisation, the model bench prints
        its own trim error at +-0.4 %, and captures run in Verilator. One characterisation
        took 4.3 min at slow_cold on the extracted core (2.1 min without settling and
-       tracking) with four other simulations on the machine.
+       tracking) with four other simulations on the machine. The agreement bench skips the
+       settling and tracking characterisation too, pytest runs beside the sign-off, and the
+       planted circuit fault aims at a short model row on the SAR backend. The clean-clone
+       CI run of 31bf392 took 28 min 16 s.
      - The CI run time in the README.
 
 Budgets after R11
