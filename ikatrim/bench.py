@@ -159,13 +159,7 @@ def sar_bench(header, netlist, folder):
     figures = characterise.run_step(SAR_STEP, header_text, netlist.resolve(), folder, spice)
     values = params.read(IDEAL)
     values["temp_k"] = characterise.temperature_k(header_text)
-    for side in ("cp", "cn"):
-        for bit in range(params.SAR_BITS):
-            values[f"sar_{side}_{bit}"] = figures[f"sar_{side}_{bit}"]
-    if abs(values["sar_cn_0"]) < 1e-3 * figures["sar_cp_0"]:
-        values["sar_cn_0"] = 0.0
-    for name in ("sar_chold_p", "sar_chold_n", "sar_ctop_p", "sar_ctop_n"):
-        values[name] = figures[name]
+    values.update(characterise.sar_parameters(figures))
     parameter_file = folder / "sar.params"
     params.write(parameter_file, values, ["ideal except the sar dac, from the sardac_caps step"])
     records = model_run.sine_records(parameter_file, folder / "sine_sar.txt",

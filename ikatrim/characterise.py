@@ -183,6 +183,20 @@ def temperature_k(header):
     return float(match.group(1)) + CELSIUS_ZERO
 
 
+def sar_parameters(sar):
+    """The SAR DAC's entries of the parameter set from the figures of the sardac_caps step."""
+    values = {}
+    for side in ("cp", "cn"):
+        for bit in range(params.SAR_BITS):
+            values[f"sar_{side}_{bit}"] = sar[f"sar_{side}_{bit}"]
+    # the negative bank of bit 0 only shows the difference of two whole-side readings
+    if abs(values["sar_cn_0"]) < 1e-3 * sar["sar_cp_0"]:
+        values["sar_cn_0"] = 0.0
+    for name in ("sar_chold_p", "sar_chold_n", "sar_ctop_p", "sar_ctop_n"):
+        values[name] = sar[name]
+    return values
+
+
 def parameters(results, temp_k):
     """The model's parameter set from the figures of every step, in SI units."""
     caps = results["caps"]
@@ -207,15 +221,7 @@ def parameters(results, temp_k):
     values["subadc_high"] = results["subadc_thresholds"]["threshold_high_mv"] * 1e-3
     values["subadc_low"] = results["subadc_thresholds"]["threshold_low_mv"] * 1e-3
 
-    sar = results["sardac_caps"]
-    for side in ("cp", "cn"):
-        for bit in range(params.SAR_BITS):
-            values[f"sar_{side}_{bit}"] = sar[f"sar_{side}_{bit}"]
-    # the negative bank of bit 0 only shows the difference of two whole-side readings
-    if abs(values["sar_cn_0"]) < 1e-3 * sar["sar_cp_0"]:
-        values["sar_cn_0"] = 0.0
-    for name in ("sar_chold_p", "sar_chold_n", "sar_ctop_p", "sar_ctop_n"):
-        values[name] = sar[name]
+    values.update(sar_parameters(results["sardac_caps"]))
 
     values["ota_noise"] = results["ota_noise"]["residue_noise_v"]
     values["comp_noise"] = results["comp_noise"]["vn_mv"] * 1e-3
