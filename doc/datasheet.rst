@@ -154,7 +154,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of 31bf392 on 2026-12-20 (doc/results.rst, generated from
+figure, from the clean-clone CI run of 0939c2c on 2026-12-20 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
@@ -178,7 +178,7 @@ Supply current, area and figure of merit
      - source
    * - analog supply current (VDDA, reference excluded), typical
      - 19.0 uA (22.8 uW at 1.2 V)
-     - whole-macro bench, extracted core, CI run of 31bf392
+     - whole-macro bench, extracted core, CI run of 0939c2c
    * - the same at slow_cold and fast_hot
      - 14.4 uA and 25.4 uA
      - whole-macro bench by `signoff sim`, 2026-12-20
@@ -187,7 +187,7 @@ Supply current, area and figure of merit
      - layout
    * - logic, standard cells after the stock flow
      - 19741 um2 at 37 % utilization
-     - flow bench, CI run of 31bf392
+     - flow bench, CI run of 0939c2c
    * - Walden figure of merit, P / (2^ENOB fs), analog supply only
      - 121 fJ a conversion step
      - 22.8 uW, 59.3 dB of post-trim SNDR at typical from the model (ENOB 9.56)

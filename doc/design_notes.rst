@@ -202,8 +202,9 @@ Whole-macro run time
    fast_hot and 9 min 22 s at slow_cold with `signoff sim` while four other simulations ran.
    In the two clean-clone CI runs that followed, which also carry the model, trim and
    agreement benches, it took 11.0, 11.2 and 10.3 min (fb28b6a) and 9.5, 10.4 and 9.9 min
-   (31bf392) at typical, slow_cold and fast_hot, so the 10-minute aim is still missed at
-   slow_cold, and this stays open.
+   (31bf392) at typical, slow_cold and fast_hot, and 9.5, 9.2 and 8.7 min in the last one
+   (0939c2c). The aim is met in that run, but the run-to-run spread under CI's load is
+   larger than the margin, so a busier run can still pass 10 minutes at slow_cold.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run

@@ -157,8 +157,8 @@ Findings
        inputs, which takes the same time as the bench's own. A profile placed the time in the
        device evaluation of 555 PSP instances at the circuit's own edges; looser numerics
        moved codes and were dropped, and the reset was cut from 20.75 to 8.75 periods. The
-       bench still takes 9.5 to 10.4 min a corner under CI's load (clean-clone CI of
-       31bf392), over the 10-minute aim at slow_cold, and stays open.
+       bench took 8.7 to 9.5 min a corner under CI's load in the clean-clone CI of 0939c2c,
+       but 9.5 to 10.4 min in that of 31bf392, so the margin to the 10-minute aim is thin.
    * - R16
      - gp = NAND(refon, dac) and gn = NOR(refoff, dac) switch on the same edge, so the VREFP
        and VREFN switches of one bottom plate overlap.
@@ -210,7 +210,7 @@ Findings
        tracking) with four other simulations on the machine. The agreement bench skips the
        settling and tracking characterisation too, pytest runs beside the sign-off, and the
        planted circuit fault aims at a short model row on the SAR backend. The clean-clone
-       CI run of 31bf392 took 28 min 16 s.
+       CI runs of 31bf392 and 0939c2c took 28 min 16 s and 25 min 9 s.
      - The CI run time in the README.
 
 Budgets after R11

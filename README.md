@@ -28,7 +28,7 @@ it simulates its capacitance extraction. The other cells (bias, steer, subadc, s
 sardac) are simulated from their schematics with estimated wire loads. The real-number model
 takes every parameter from block simulations at the same corner and mismatch sample. The
 figures below were printed by `signoff run` in `make test` (`.ci/run` on a clean clone of
-31bf392 on 2026-12-20, 28 min 16 s in all). The schematic column of a row on the drawn core
+0939c2c on 2026-12-20, 25 min 9 s in all). The schematic column of a row on the drawn core
 comes from `signoff sim ... --schematic` on the same cells on the same day. Noise of the
 clocked circuits is an estimate from .noise. doc/datasheet.rst has every row with its samples.
 
@@ -89,14 +89,14 @@ three mismatch samples in doc/adc_mismatch.rst (`make adc-mismatch`, made with t
 earlier reset of 20.75 periods).
 
 Run times in that CI run, where every configuration ran at once: the whole-macro bench took
-9 min 31 s, 10 min 24 s and 9 min 52 s at typical, slow_cold and fast_hot (11 min 2 s, 11 min
-10 s and 10 min 16 s in the CI run of fb28b6a before it). At slow_cold that is over the
-10-minute aim for one bench run, which stays open (see the design notes). A model run took up
-to 8.6 min,
+9 min 32 s, 9 min 9 s and 8 min 45 s at typical, slow_cold and fast_hot, under the 10-minute aim
+for one bench run. The margin is thin: the same netlists took 9 min 31 s, 10 min 24 s and
+9 min 52 s in the CI run of 31bf392, and 11 min 2 s, 11 min 10 s and 10 min 16 s in that of
+fb28b6a (see the design notes). A model run took up to 7.8 min,
 most of it the characterisation of the blocks (the trim captures and sines in Verilator take
 about a minute),
-a trim run up to 3.0 min, an agreement run up to 8.8 min, the flow 5.3 min and the logic bench
-1.4 min. The deck's second set of inputs (`make adc-inputs`, four of them within 3.5 mV of the
+a trim run up to 2.6 min, an agreement run up to 7.6 min, the flow 4.4 min and the logic bench
+1.1 min. The deck's second set of inputs (`make adc-inputs`, four of them within 3.5 mV of the
 sub-ADC thresholds) took 9 min 39 s at typical with four other simulations on the machine and
 converted within 0.715 LSB; the bench's own set took 8 min 43 s (fast_hot) and 9 min 22 s
 (slow_cold) in the same conditions (`signoff sim`, 2026-12-20).
