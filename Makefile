@@ -34,7 +34,7 @@ signoff-%:
 
 pending:
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 RTL := rtl/lfsr14.sv rtl/cfcs_correct.sv rtl/ikatrimadc_ctrl.sv rtl/ikatrimadc_logic.sv
 

@@ -1,5 +1,6 @@
 """Tabulates the whole-macro bench at its mismatch samples, each sample's offset removed."""
 
+import datetime
 import pathlib
 import sys
 
@@ -39,7 +40,7 @@ def main():
         "Whole macro at mismatch samples",
         "==============================",
         "",
-        "Written by `make adc-mismatch` (benches/adc_mismatch.py) from",
+        f"Written by `make adc-mismatch` (benches/adc_mismatch.py) on {datetime.date.today()} from",
         "`signoff sim signoff/ikatrimadc.toml adc --corner typical --samples 3` at the typical",
         "corner, with the drawn core's extraction and the other cells' schematics. Each sample's",
         "offset is the mean of its eight code errors, and the last column is the largest error",

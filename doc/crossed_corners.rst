@@ -65,11 +65,11 @@ settling           error_mv           at most 0.25                  0.0011      
 settling           overshoot_mv                                     132.94            131.17            76.74             132.16            94.719           147.55            115.34
 settling           output_cm_low_v                                  0.58409           0.61382           0.56601           0.63273           0.58986          0.61555           0.56841
 settling           output_cm_high_v                                 0.5843            0.61578           0.57085           0.63374           0.59112          0.61624           0.57013
-mdac_offset        res_a                                            -1.1474e-10       8.1506e-11        8.9348e-12        -1.3797e-10       1.0988e-10       4.8279e-11        3.489e-11
-mdac_offset        res_b                                            8.3434e-11        -1.6867e-10       7.3766e-12        2.838e-10         -9.8832e-11      5.9235e-11        9.7085e-11
-mdac_offset        offset_a_mv                                      -5.737e-08        4.0753e-08        4.4674e-09        -6.8986e-08       5.494e-08        2.4139e-08        1.7445e-08
-mdac_offset        offset_b_mv                                      4.1717e-08        -8.4336e-08       3.6883e-09        1.419e-07         -4.9416e-08      2.9618e-08        4.8542e-08
-mdac_offset        offset_mv          at least -16.1, at most 16.1  -5.737e-08        -8.4336e-08       4.4674e-09        1.419e-07         5.494e-08        2.9618e-08        4.8542e-08
+mdac_offset        res_a                                            -2.2939e-10       1.0764e-10        -1.2747e-10       2.1219e-10        -1.9674e-10      5.6857e-11        1.4472e-10
+mdac_offset        res_b                                            -1.7501e-10       8.3499e-12        -1.5543e-10       6.862e-11         -1.2878e-10      4.7462e-12        3.1159e-11
+mdac_offset        offset_a_mv                                      -1.1469e-07       5.3821e-08        -6.3737e-08       1.061e-07         -9.8371e-08      2.8428e-08        7.2361e-08
+mdac_offset        offset_b_mv                                      -8.7504e-08       4.175e-09         -7.7716e-08       3.431e-08         -6.439e-08       2.3731e-09        1.558e-08
+mdac_offset        offset_mv          at least -16.1, at most 16.1  -1.1469e-07       5.3821e-08        -7.7716e-08       1.061e-07         -9.8371e-08      2.8428e-08        7.2361e-08
 subadc_thresholds  out_lo                                           1.1009e-07        5.7157e-08        5.4701e-06        7.9975e-09        2.382e-06        7.7685e-09        3.0796e-07
 subadc_thresholds  out_hi                                           1.08              1.32              1.08              1.08              1.08             1.08              1.08
 subadc_thresholds  out                                              1.1009e-07..1.08  5.7157e-08..1.32  5.4701e-06..1.08  7.9975e-09..1.08  2.382e-06..1.08  7.7685e-09..1.08  3.0796e-07..1.08
@@ -116,34 +116,34 @@ ota_gain           transfer_vod9                                    0.39995     
 ota_gain           transfer_vid_uv9                                 48.116            18.525            70.443            23.802            60.777           21.863            45.998
 ota_gain           transfer_vod10                                   0.49994           0.49998           0.49991           0.49997           0.49992          0.49997           0.49994
 ota_gain           transfer_vid_uv10                                61.716            23.385            90.079            30.364            77.825           27.882            58.879
-comp_noise         balance_mv                                       -9.0221e-07       3.5723e-09        -3.7077e-08       -3.5632e-09       -3.5632e-09      -2.3349e-08       -2.3349e-08
-comp_noise         tint                                             3.7672e-08        3.4846e-08        4.2242e-08        4.8573e-08        4.8573e-08       3.0421e-08        3.0421e-08
-comp_noise         tint_ns                                          37.672            34.846            42.242            48.573            48.573           30.421            30.421
-comp_noise         vn_mv              at most 0.6                   0.24707           0.15623           0.15815           0.16742           0.16742          0.23251           0.23251
+comp_noise         balance_mv                                       1.4027e-09        1.5557e-08        3.1015e-08        -1.9327e-08       -1.9327e-08      3.7988e-08        3.7988e-08
+comp_noise         tint                                             4.2484e-08        5.1375e-08        6.2197e-08        6.9525e-08        6.9525e-08       3.5065e-08        3.5065e-08
+comp_noise         tint_ns                                          42.484            51.375            62.197            69.525            69.525           35.065            35.065
+comp_noise         vn_mv              at most 0.6                   0.17454           0.13374           0.13113           0.13613           0.13613          0.17557           0.17557
 sarcomp_offset     out_lo                                           1.1009e-07        5.7157e-08        5.4701e-06        7.9975e-09        2.382e-06        7.7685e-09        3.0796e-07
 sarcomp_offset     out_hi                                           1.08              1.32              1.08              1.08              1.08             1.08              1.08
 sarcomp_offset     out                                              1.1009e-07..1.08  5.7157e-08..1.32  5.4701e-06..1.08  7.9975e-09..1.08  2.382e-06..1.08  7.7685e-09..1.08  3.0796e-07..1.08
-sarcomp_offset     trip_mv                                          0.95703           0.80078           -1.0352           -0.64453          0.33203          0.68359           0.019531
-sarcomp_offset     offset_mv          at least -16.1, at most 16.1  0.53168           0.44488           -0.57509          -0.35807          0.18446          0.37977           0.010851
-sardac_bbm         overlap0                                         0.038048          0.14659           0.096073          0.057032          0.097564         0.081917          0.10894
-sardac_bbm         overlapn0                                        0.021236          0.025823          0.023057          0.020627          0.023824         0.020887          0.020664
-sardac_bbm         overlap1                                         0.078127          0.20128           0.12863           0.078581          0.10485          0.072086          0.12217
-sardac_bbm         overlapn1                                        0.0098914         0.015013          0.01187           0.010554          0.012468         0.0099059         0.010011
-sardac_bbm         overlap2                                         0.078123          0.20126           0.12864           0.078583          0.10484          0.072091          0.12217
-sardac_bbm         overlapn2                                        0.0098952         0.015015          0.011871          0.010559          0.012472         0.0099102         0.010012
-sardac_bbm         overlap3                                         0.078119          0.20123           0.12865           0.078586          0.10482          0.072097          0.12215
-sardac_bbm         overlapn3                                        0.0099007         0.015019          0.011872          0.010567          0.012477         0.0099164         0.010015
-sardac_bbm         overlap4                                         0.078113          0.2012            0.12866           0.07859           0.10479          0.072104          0.12214
-sardac_bbm         overlapn4                                        0.009907          0.015022          0.011873          0.010575          0.012483         0.0099233         0.010017
-sardac_bbm         overlap5                                         0.078107          0.20117           0.12867           0.078593          0.10477          0.072111          0.12212
-sardac_bbm         overlapn5                                        0.0099128         0.015025          0.011873          0.010582          0.012488         0.0099296         0.010019
-sardac_bbm         overlap6                                         0.078103          0.20116           0.12867           0.078596          0.10476          0.072116          0.12211
-sardac_bbm         overlapn6                                        0.0099172         0.015028          0.011874          0.010588          0.012492         0.0099342         0.010021
-sardac_bbm         overlap7                                         0.082881          0.1893            0.14139           0.066683          0.091545         0.064971          0.12493
-sardac_bbm         overlapn7                                        0.011856          0.014918          0.012094          0.012151          0.012441         0.0095993         0.0093089
-sardac_bbm         overlap8                                         0.069744          0.18464           0.11494           0.074692          0.076678         0.075706          0.10492
-sardac_bbm         overlapn8                                        0.0094889         0.014693          0.013057          0.012398          0.012916         0.0087477         0.010713
-sardac_bbm         overlap_v          at most 0.3                   0.082881          0.20128           0.14139           0.078596          0.10485          0.081917          0.12493
+sarcomp_offset     trip_mv                                          0.019531          0.33203           -0.52734          -0.25391          0.29297          0.019531          -0.44922
+sarcomp_offset     offset_mv          at least -16.1, at most 16.1  0.010851          0.18446           -0.29297          -0.14106          0.16276          0.010851          -0.24957
+sardac_bbm         overlap0                                         0.05388           0.17279           0.10585           0.057032          0.085107         0.072796          0.10911
+sardac_bbm         overlapn0                                        0.021403          0.025825          0.022796          0.020627          0.023824         0.02088           0.020664
+sardac_bbm         overlap1                                         0.094183          0.19258           0.13428           0.07858           0.098167         0.070252          0.12234
+sardac_bbm         overlapn1                                        0.0099967         0.014847          0.011858          0.010553          0.012468         0.0099092         0.010011
+sardac_bbm         overlap2                                         0.09418           0.19259           0.13429           0.078582          0.098152         0.070257          0.12233
+sardac_bbm         overlapn2                                        0.010001          0.014847          0.011858          0.010559          0.012471         0.0099135         0.010013
+sardac_bbm         overlap3                                         0.094175          0.1926            0.1343            0.078585          0.098132         0.070263          0.12232
+sardac_bbm         overlapn3                                        0.010006          0.014848          0.011859          0.010566          0.012477         0.0099196         0.010015
+sardac_bbm         overlap4                                         0.094169          0.19262           0.13431           0.078588          0.098109         0.070271          0.12231
+sardac_bbm         overlapn4                                        0.010012          0.014848          0.011859          0.010575          0.012483         0.0099264         0.010017
+sardac_bbm         overlap5                                         0.094164          0.19264           0.13432           0.078592          0.098088         0.070278          0.12229
+sardac_bbm         overlapn5                                        0.010018          0.014848          0.01186           0.010582          0.012488         0.0099327         0.010019
+sardac_bbm         overlap6                                         0.094159          0.19265           0.13433           0.078594          0.098072         0.070283          0.12228
+sardac_bbm         overlapn6                                        0.010022          0.014848          0.01186           0.010587          0.012492         0.0099372         0.010021
+sardac_bbm         overlap7                                         0.082707          0.17955           0.13839           0.066681          0.09053          0.087847          0.12486
+sardac_bbm         overlapn7                                        0.010922          0.014957          0.012101          0.012151          0.012441         0.0096649         0.0093106
+sardac_bbm         overlap8                                         0.071117          0.18463           0.097988          0.074739          0.071514         0.074691          0.10505
+sardac_bbm         overlapn8                                        0.0092554         0.014874          0.013086          0.012398          0.012914         0.0087857         0.010713
+sardac_bbm         overlap_v          at most 0.3                   0.094183          0.19265           0.13839           0.078594          0.098167         0.087847          0.12486
 startup            vfinal                                           0.12071           0.075493          0.11685           0.072596          0.11951          0.071635          0.1176
 startup            tcross                                           2.0677e-06        7.9775e-07        2.3582e-06        9.6656e-07        1.6835e-06       1.0005e-06        2.5145e-06
 startup            t_start_us         at most 10                    1.0677            0                 1.3581            0                 0.68351          0                 1.5145

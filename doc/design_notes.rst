@@ -367,9 +367,26 @@ Flow under make test
 
 SAR comparator noise at -40 C in the model
    The model takes the SAR comparator's noise at each corner's own temperature. At slow_cold
-   (ss, 1.08 V, -40 C) the comparator noise deck gives 0.56 mV without mismatch and 0.50 mV to
+   (ss, 1.08 V, -40 C) the comparator noise deck gave 0.56 mV without mismatch and 0.50 mV to
    0.85 mV at the three mismatch samples, against 0.31 mV at 27 C and 0.24 mV at 85 C on the
-   same corner. With it the post-trim SNDR of two slow_cold samples is 55.44 dB to 55.57 dB,
-   under the 56 dB row, while every other run gives 57.3 dB or more. The figure is an estimate
-   from .noise at the latch's static balance, and its rise at cold has not been traced to a
-   device or checked against a transient; the row stands in signoff/pending.
+   same corner, and the post-trim SNDR of two slow_cold samples was 55.44 dB to 55.57 dB, under
+   the 56 dB row. Cause: the fault of "Noise estimate taken in triode" above, at the
+   thresholds of -40 C. The latch's two gate-source voltages left the integration nodes 13 mV
+   above the tail at balance (0.206 V against 0.193 V), so the input pair sat in triode, its
+   gain fell and the latch's noise and offset (13.8 mV of balancing input in sample 1) came
+   through. In a transient strobe of the same deck the pair still has 0.25 V of vds when the
+   latch starts to regenerate, so the static point alone was wrong; but a decision close to the
+   trip point drifts towards it. Sizes tried at that corner without mismatch, as
+   integration-node minus tail voltage and noise: latch L = 1 um, 11 mV and 0.61 mV; L = 0.3
+   um, 10 mV and 0.95 mV; tail L = 20 um, 17 mV and 0.31 mV with twice the integration time;
+   input pair L = 2 um, 15 mV and 0.63 mV; latch W = 8 um, 28 mV and 0.21 mV; W = 12 um, 43 mV
+   and 0.150 mV; W = 16 um, 55 mV and 0.125 mV. The wider latch loads the integration and
+   latch nodes. In the last four steps of a bisection for the trip point (within 20 uV of it)
+   the decision came at most 38, 46 and 31 ns after the clock at typical, slow_cold and
+   fast_hot with 4 um, 50, 54 and 54 ns with 12 um, and 61, 60 and 63 ns with 16 um; at ss,
+   1.08 V and 85 C (a crossed corner) 51, 74 and 88 ns, of the 115 ns before the offset deck
+   reads the decision (a copy of the offset deck with a 0.2 ns step). At that crossed corner
+   the offset deck also stopped on 'timestep too small' with 16 um at its first strobe. Fix: the
+   four latch devices are 12/0.5 um. The deck then gives 0.142 mV to 0.155 mV at -40 C in the
+   three samples, with 1.0 mV to 2.8 mV of balancing input. At a strobe every period the
+   comparator draws 2.65 uA against 2.04 uA at typical.

@@ -194,6 +194,7 @@ def sar_parameters(sar):
         values["sar_cn_0"] = 0.0
     for name in ("sar_chold_p", "sar_chold_n", "sar_ctop_p", "sar_ctop_n"):
         values[name] = sar[name]
+    values["sar_dummy_n"] = sar["dummy_n_f"]
     return values
 
 
@@ -235,7 +236,6 @@ def notes(results, skipped, seconds):
     attenuation = units_p / (units_p + sar["sar_ctop_p"])
     lines = [
         "model parameters from simulations of the blocks, one step a deck",
-        f"negative dummy unit {sar['dummy_n_f']:.6g} F, taken equal to sar_cp_0 by the model",
         f"top-plate attenuation k = {attenuation:.5f} on the positive side",
         "ota_noise and comp_noise are estimates from .noise",
     ]

@@ -52,6 +52,7 @@ module ikatrimadc_model (
     real sar_cn [0:SAR_BITS-1];
     real sar_chold_p, sar_chold_n;
     real sar_ctop_p, sar_ctop_n;
+    real sar_dummy_n;
     real ota_noise, comp_noise;
     real track_tau;
 
@@ -77,7 +78,7 @@ module ikatrimadc_model (
     // reader
     // Icarus has no associative arrays and no string getc, so names are looked up in a table
     // and each line is walked byte by byte.
-    localparam int SCALARS = 20;
+    localparam int SCALARS = 21;
     int seen_scalar [0:SCALARS-1];
     int seen_vod [0:MAX_POINTS-1];
     int seen_vid [0:MAX_POINTS-1];
@@ -191,6 +192,7 @@ module ikatrimadc_model (
             16: return "sar_ctop_n";
             17: return "ota_noise";
             18: return "comp_noise";
+            19: return "sar_dummy_n";
             default: return "track_tau";
         endcase
     endfunction
@@ -216,6 +218,7 @@ module ikatrimadc_model (
             16: sar_ctop_n = value;
             17: ota_noise = value;
             18: comp_noise = value;
+            19: sar_dummy_n = value;
             default: track_tau = value;
         endcase
     endtask
@@ -292,8 +295,8 @@ module ikatrimadc_model (
         if (!(c1p > 0.0 && c2p > 0.0 && c1n > 0.0 && c2n > 0.0))
             $fatal(1, "%s: c1p, c2p, c1n and c2n must be positive", path);
         if (cpp < 0.0 || cpn < 0.0 || sar_chold_p < 0.0 || sar_chold_n < 0.0
-            || sar_ctop_p < 0.0 || sar_ctop_n < 0.0)
-            $fatal(1, "%s: a parasitic or hold capacitance is negative", path);
+            || sar_ctop_p < 0.0 || sar_ctop_n < 0.0 || sar_dummy_n < 0.0)
+            $fatal(1, "%s: a parasitic, hold or dummy capacitance is negative", path);
         for (k = 0; k < SAR_BITS; k++)
             if (sar_cp[k] < 0.0 || sar_cn[k] < 0.0) $fatal(1, "%s: sar capacitance of bit %0d is negative", path, k);
         if (ota_noise < 0.0 || comp_noise < 0.0 || track_tau < 0.0)
@@ -480,8 +483,7 @@ module ikatrimadc_model (
     // sar sampling
     // Top plates open at vcm with the tracked banks on the residue and the hold bank on vcm.
     // Charges are kept relative to that instant, so the hold bank adds nothing but its kT/C.
-    // No parameter gives the negative side's dummy unit, which tracks like the others and then
-    // stays on vrefp, so it is taken equal to the positive side's.
+    // The negative side's dummy unit (sar_dummy_n) tracks like the others and then stays on vrefp.
     always @(negedge trke) begin
         real tracked_p, tracked_n, total_p, total_n;
         real res_p, res_n;
@@ -492,7 +494,7 @@ module ikatrimadc_model (
         res_n = vcm - 0.5 * sar_residue;
 
         tracked_p = 0.0;
-        tracked_n = sar_cp[0];
+        tracked_n = sar_dummy_n;
         for (b = 0; b < SAR_BITS; b++) begin
             if (b != HOLD_BIT) begin
                 tracked_p += sar_cp[b];
@@ -521,8 +523,8 @@ module ikatrimadc_model (
             total += capacitance;
         end
         if (!positive) begin
-            charge += sar_cp[0] * vrefp;
-            total += sar_cp[0];
+            charge += sar_dummy_n * vrefp;
+            total += sar_dummy_n;
         end
         return charge / total;
     endfunction

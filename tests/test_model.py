@@ -100,6 +100,23 @@ def test_top_plate_attenuation_scales_the_comparator_offset(binary, tmp_path, to
     assert after.dout - before.dout == pytest.approx(shift, abs=4)
 
 
+@pytest.mark.parametrize("extra, shift", [(20e-15, 19.2), (-2e-15, -2.0)])
+def test_negative_dummy_moves_the_trip_point(binary, tmp_path, extra, shift):
+    # Near VIN = 0 the residue is small and the final word leaves the banks' charge near zero,
+    # so the dummy's step from the residue to VREFP lifts the negative top plate by
+    # dC (VREFP - VCM) / (C_total + dC) with the ideal set's 512 fF a side: 9.40 mV for 20 fF
+    # more, -0.98 mV for none at all. Against the comparator offset of the test above (10 mV
+    # moves DOUT by -20.48) that is +19.2 and -2.0 in DOUT, taken as the mean over four inputs
+    # at different code phases.
+    vin = [-0.0031, -0.0012, 0.0009, 0.0027]
+    base = variant(tmp_path, "base")
+    moved = variant(tmp_path, "moved", sar_dummy_n=2e-15 + extra)
+    before = last_records(model_run.dc_records(base, tmp_path / "0.txt", vin, mode_b=False))
+    after = last_records(model_run.dc_records(moved, tmp_path / "1.txt", vin, mode_b=False))
+    moves = [b.dout - a.dout for a, b in zip(before, after)]
+    assert np.mean(moves) == pytest.approx(shift, abs=1.5)
+
+
 def test_subadc_thresholds_set_d(binary, tmp_path):
     path = variant(tmp_path, "thresholds", subadc_high=0.2, subadc_low=-0.05)
     inputs = [0.15, 0.25, -0.03, -0.08]

@@ -98,6 +98,7 @@ def test_parameters_in_si_units():
     assert values["subadc_low"] == pytest.approx(-0.1265)
     assert values["sar_cp_8"] == pytest.approx(256e-15)
     assert values["sar_cn_0"] == 0.0
+    assert values["sar_dummy_n"] == pytest.approx(2e-15)
     assert values["sar_chold_n"] == pytest.approx(33e-15)
     assert values["ota_noise"] == pytest.approx(3.2e-4)
     assert values["comp_noise"] == pytest.approx(2e-4)

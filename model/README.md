@@ -20,8 +20,8 @@ and tests, not a characterisation.
 
 Bit 5's bank is the one that holds VCM while the others track. Its tracking-state capacitance
 (sar_chold_p, sar_chold_n) enters the kT/C of the top plate, and sar_cp_5 and sar_cn_5 its
-conversion. The negative side's dummy unit, which tracks with the others and then stays on
-VREFP, has no parameter of its own and is taken equal to sar_cp_0. The tracking error is linear,
+conversion. The negative side's dummy unit (sar_dummy_n), which tracks with the others and then
+stays on VREFP, is characterised on its own like the banks. The tracking error is linear,
 so it carries a delay and a loss of (omega track_tau)^2 / 2 but no distortion.
 
 ## Plusargs
