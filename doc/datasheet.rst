@@ -154,7 +154,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of 0939c2c on 2026-12-20 (doc/results.rst, generated from
+figure, from the clean-clone CI run of f84e141 on 2026-12-20 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
@@ -162,10 +162,8 @@ extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme).
 
 .. include:: results.rst
 
-One binding row is missed: the post-trim SNDR at two of three mismatch samples at slow_cold
-(55.44 dB and 55.57 dB against 56 dB). There the model carries the SAR comparator's noise at
--40 C, which the .noise estimate puts at 0.50 mV to 0.85 mV in those samples; the row stands
-open. The stretch row of 59 dB is met at typical only.
+Every binding row is met. The stretch row of 59 dB on SNDR is met at typical and slow_cold and
+missed at fast_hot, where one sign of Delta gives 58.99 dB.
 
 Supply current, area and figure of merit
 ----------------------------------------
@@ -177,20 +175,21 @@ Supply current, area and figure of merit
      - value
      - source
    * - analog supply current (VDDA, reference excluded), typical
-     - 19.0 uA (22.8 uW at 1.2 V)
-     - whole-macro bench, extracted core, CI run of 0939c2c
+     - 19.3 uA (23.1 uW at 1.2 V)
+     - whole-macro bench, extracted core, CI run of f84e141
    * - the same at slow_cold and fast_hot
-     - 14.4 uA and 25.4 uA
-     - whole-macro bench by `signoff sim`, 2026-12-20
+     - 14.5 uA and 25.7 uA
+     - whole-macro bench, extracted core, CI run of f84e141
    * - drawn core (mdac with ota and cmfb), bounding box
      - 20442 um2 (180.8 um x 113.1 um)
      - layout
    * - logic, standard cells after the stock flow
      - 19741 um2 at 37 % utilization
-     - flow bench, CI run of 0939c2c
+     - flow bench, CI run of f84e141
    * - Walden figure of merit, P / (2^ENOB fs), analog supply only
-     - 121 fJ a conversion step
-     - 22.8 uW, 59.3 dB of post-trim SNDR at typical from the model (ENOB 9.56)
+     - 123 fJ a conversion step
+     - 23.1 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
+       9.56), CI run of f84e141
 
 The SAR DAC, the sub-ADC, the comparators, the bias and the steering decode are not drawn yet,
 so the macro's total area is not known. The logic's and the reference's currents were not

@@ -204,7 +204,10 @@ Whole-macro run time
    agreement benches, it took 11.0, 11.2 and 10.3 min (fb28b6a) and 9.5, 10.4 and 9.9 min
    (31bf392) at typical, slow_cold and fast_hot, and 9.5, 9.2 and 8.7 min in the last one
    (0939c2c). The aim is met in that run, but the run-to-run spread under CI's load is
-   larger than the margin, so a busier run can still pass 10 minutes at slow_cold.
+   larger than the margin, so a busier run can still pass 10 minutes at slow_cold. With the
+   SAR comparator's wider latch (below) it took 7.6, 7.3 and 6.9 min in the clean-clone CI
+   run of f84e141, which took 20 min in all against 25 min for 0939c2c, so that run's load
+   was lighter; by hand at slow_cold beside five other simulations it took 9 min 13 s.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
@@ -390,3 +393,29 @@ SAR comparator noise at -40 C in the model
    four latch devices are 12/0.5 um. The deck then gives 0.142 mV to 0.155 mV at -40 C in the
    three samples, with 1.0 mV to 2.8 mV of balancing input. At a strobe every period the
    comparator draws 2.65 uA against 2.04 uA at typical.
+
+Whole-macro codes after the comparator's change
+   With the 12/0.5 um latch the whole-macro bench's largest code errors went from 0.685, 1.022
+   and 1.007 LSB (0939c2c) to 0.833, 0.332 and 1.224 LSB (f84e141) at typical, slow_cold and
+   fast_hot; at fast_hot the residues equal those of a run of the earlier netlist to 0.01 mV.
+   Each error is one SAR decision near a code edge: at typical -110 mV (mode A) gives 405.5
+   against 406.33; at fast_hot the extra code moved from +-140 mV to +-490 mV. The comparator's
+   trip point without mismatch moved from about -0.02 mV to -0.36 mV at typical and from -1.25
+   mV to -0.62 mV at fast_hot (bisection by hand with a copy of the offset deck). The model,
+   with the same run's characterised parameters and no noise, gives the ideal's nearest code at
+   -490 mV at fast_hot and at +12.3 mV at typical and fast_hot, where the transistors give one
+   more; that code comes from something the static model does not carry (candidates are the
+   strobes' kickback on the floating top plates and the timing of the decision); it was not
+   traced. Both rows keep their limits (1 LSB at typical, 1.5 LSB at the corners).
+
+Second input set stopped with the wider latch
+   With the 12/0.5 um latch `make adc-inputs` (the deck's second set of inputs, typical)
+   stopped at 9.651 us on 'timestep too small, cause unrecorded', 23 ns into a SAR strobe of
+   the second conversion, with the latch nodes at 1.055 V and 1.027 V, still regenerating from
+   1.7 mV at the top plates, and no clock or comparator output changing near it. The same deck
+   ran past that instant with reltol 4.9e-4 in place of 5e-4, with a largest step of 19 ns in
+   place of 20 ns, and with latches of 4, 8 and 16 um, so it is a stall of the time-step
+   control at one point of this netlist rather than a state of the circuit. With reltol 4.9e-4
+   the whole set converted within 0.942 LSB (0.715 LSB with the 4 um latch) in 7 min 47 s. Not
+   mended: the deck keeps its settings, the bench's own set runs at every corner in CI, and the
+   target stands as failed in the README.

@@ -28,19 +28,19 @@ it simulates its capacitance extraction. The other cells (bias, steer, subadc, s
 sardac) are simulated from their schematics with estimated wire loads. The real-number model
 takes every parameter from block simulations at the same corner and mismatch sample. The
 figures below were printed by `signoff run` in `make test` (`.ci/run` on a clean clone of
-0939c2c on 2026-12-20, 25 min 9 s in all). The schematic column of a row on the drawn core
+f84e141 on 2026-12-20, 20 min 8 s in all), where every configuration ends SIGNOFF PASS. The schematic column of a row on the drawn core
 comes from `signoff sim ... --schematic` on the same cells on the same day. Noise of the
 clocked circuits is an estimate from .noise. doc/datasheet.rst has every row with its samples.
 
 | row | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sndr_post_trim: model, Delta = +-0.4 % trimmed, 3 mismatch samples a corner | 56 dB | model | 58.88 to 59.43 dB | **55.44** to 57.89 dB | 58.36 to 58.90 dB |
-| sndr_post_trim_stretch: the same without mismatch | 59 dB (stretch) | model | 59.27 dB | 57.26 dB | 58.79 dB |
-| trim_accuracy: trim estimate against the capacitor bench's Delta, 3 samples | 0.02 % | model | 0.0019 % | 0.0024 % | 0.0031 % |
-| dnl_stretch: code density at the sample's own Delta, trimmed | 0.5 LSB (stretch) | model | 0.160 LSB | 0.197 LSB | 0.193 LSB |
+| sndr_post_trim: model, Delta = +-0.4 % trimmed, 3 mismatch samples a corner | 56 dB | model | 58.92 to 59.47 dB | 59.27 to 59.88 dB | 58.55 to 59.00 dB |
+| sndr_post_trim_stretch: the same without mismatch | 59 dB (stretch) | model | 59.30 to 59.33 dB | 59.66 to 59.71 dB | **58.99** to 59.02 dB |
+| trim_accuracy: trim estimate against the capacitor bench's Delta, 3 samples | 0.02 % | model | 0.0037 % | 0.0063 % | 0.0025 % |
+| dnl_stretch: code density at the sample's own Delta, trimmed | 0.5 LSB (stretch) | model | 0.170 LSB | 0.165 LSB | 0.195 LSB |
 | model_agreement: residue, eight DC inputs, modes A and B | 0.5 mV | model against extracted core | 0.301 mV | 0.439 mV | 0.407 mV |
-| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | extracted core | 0.685 LSB | 1.022 LSB | 1.007 LSB |
-| supply_current: VDDA, mean over whole conversions | 40 uA (typical) | extracted core | 19.0 uA | | |
+| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | extracted core | 0.833 LSB | 0.332 LSB | 1.224 LSB |
+| supply_current: VDDA, mean over whole conversions | 40 uA (typical) | extracted core | 19.3 uA | 14.5 uA | 25.7 uA |
 | ota_dc_gain: differential DC gain at the quiescent point | 66 dB | schematic | 82.9 dB | 85.5 dB | 74.8 dB |
 | | | extracted ota | 82.9 dB | 85.5 dB | 74.9 dB |
 | residue_settling: error after 6 periods of amplify, full-scale step | 0.25 mV | schematic | 0.0004 mV | 0.0099 mV | 0.0016 mV |
@@ -50,16 +50,17 @@ clocked circuits is an estimate from .noise. doc/datasheet.rst has every row wit
 | stability_common_mode: phase margin through the SC CMFB | 45 deg | schematic | 82.3 deg | 84.1 deg | 83.3 deg |
 | | | extracted ota and cmfb | 81.5 deg | 83.3 deg | 82.6 deg |
 | bias_startup: time to 90 % of the bias current | 10 us | extracted ota as load | 0.109 us | 0.052 us | 1.45 us |
-| sar_comparator_noise: input-referred, at 85 C | 0.6 mV | schematic | 0.165 mV | 0.236 mV | 0.163 mV |
+| sar_comparator_noise: input-referred, at 85 C | 0.6 mV | schematic | 0.134 mV | 0.166 mV | 0.134 mV |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | RTL with the model | 0, 0 | | |
 | flow_violations, flow_slack_slow, flow_slack_fast: routed logic, 5 % derate | 0, 0 ns, 0 ns | routed logic | 0, 0.743 ns, 0.218 ns | | |
 | core_area: bounding box of the drawn mdac | reported | layout | 20442 um2 (180.8 um x 113.1 um) | | |
 
-One binding row is missed and stands in signoff/pending: the post-trim SNDR at two of the three
-mismatch samples at slow_cold (55.44 dB to 55.57 dB). There the model carries the SAR
-comparator's noise at -40 C, 0.50 mV to 0.85 mV from .noise in those samples against 0.15 mV at
-typical; the specification's noise row is judged at 85 C, where the same comparator gives
-0.24 mV at slow_cold. The stretch row on SNDR is missed at slow_cold and fast_hot.
+Every binding row is met, and signoff/pending is empty. The stretch row on SNDR is missed at
+fast_hot by 0.01 dB at one sign of Delta. The supply current at slow_cold and fast_hot is the
+whole-macro bench's figure at those corners in the same run (the row judges typical). The
+SAR comparator's latch was widened to 12/0.5 um after its noise estimate at -40 C came out at
+0.50 mV to 0.85 mV, with the input pair in triode at the latch's static balance; see "SAR
+comparator noise at -40 C in the model" in doc/design_notes.rst.
 
 ![The drawn mdac core: C1 and C2 arrays with dummy rings at the sides, ota and cmfb on the axis, switches below](doc/mdac_layout.png)
 
@@ -72,34 +73,38 @@ it; mismatch rows give mean +- 3 sigma over 8 samples at typical and 3 a corner)
 | capacitor_delta_nominal: Delta of the drawn core without mismatch | +-0.1 % | +0.014 %, +0.013 %, +0.016 % |
 | capacitor_delta_mismatch: Delta with mismatch | within DELTA_TRIM | -0.184 % to +0.156 % (typical), -0.275 % to +0.196 % (corners) |
 | mdac_offset_mismatch: MDAC offset at VIN | +-16.1 mV | -8.14 mV to +6.78 mV (typical) |
-| sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | -5.46 mV to +5.22 mV (typical), up to 8.31 mV (fast_hot) |
-| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.98 mV (typical), 10.12 mV (corners) |
+| sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | -4.74 mV to +4.51 mV (typical), up to 6.88 mV (typical, 3 samples) |
+| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.58 mV (typical), 8.42 mV (corners) |
 | subadc_threshold_high, _low: thresholds less +-VREF/4 | +-60 mV | -32.5 mV to +34.5 mV |
-| sar_comparator_noise_mismatch: noise at each sample's own balance, 85 C | 0.6 mV | up to 0.221 mV |
-| trim_error_forced: the model bench's trim error at Delta = +-0.4 % | 0.02 % | 0.0014 % to 0.0077 % |
+| sar_comparator_noise_mismatch: noise at each sample's own balance, 85 C | 0.6 mV | up to 0.166 mV |
+| trim_error_forced: the model bench's trim error at Delta = +-0.4 % | 0.02 % | 0.0002 % to 0.0110 % |
 | sar_dnl_model: the model's SAR backend alone, characterised sardac, code density | 0.5 LSB | 0.080 LSB (typical) |
 
 The four planted faults (the SAR DAC's interlock tied off, C1's unit moved onto C2 in the
 layout, the trim-mode LFSR's tap moved, the SAR DAC's msb eight units short) are each caught by
 their rows. The model with +-10 mV of MDAC offset and with the comparator at its 0.6 mV limit is
-recorded in doc/model_margins.rst (`make model-margins`: 59.4 dB to 59.5 dB, and 56.7 dB to
-56.9 dB, at typical). The crossings of process, supply and temperature beyond the three corners
+recorded in doc/model_margins.rst (`make model-margins`: 59.4 dB to 59.5 dB, and 56.8 dB, at
+typical). The crossings of process, supply and temperature beyond the three corners
 are recorded in doc/crossed_corners.rst (`make crossed`, schematic), and the whole macro at
-three mismatch samples in doc/adc_mismatch.rst (`make adc-mismatch`, made with the bench's
-earlier reset of 20.75 periods).
+three mismatch samples in doc/adc_mismatch.rst (`make adc-mismatch`); all three were made
+again on 2026-12-20 with the cells of f84e141.
 
 Run times in that CI run, where every configuration ran at once: the whole-macro bench took
-9 min 32 s, 9 min 9 s and 8 min 45 s at typical, slow_cold and fast_hot, under the 10-minute aim
-for one bench run. The margin is thin: the same netlists took 9 min 31 s, 10 min 24 s and
-9 min 52 s in the CI run of 31bf392, and 11 min 2 s, 11 min 10 s and 10 min 16 s in that of
-fb28b6a (see the design notes). A model run took up to 7.8 min,
-most of it the characterisation of the blocks (the trim captures and sines in Verilator take
-about a minute),
-a trim run up to 2.6 min, an agreement run up to 7.6 min, the flow 4.4 min and the logic bench
-1.1 min. The deck's second set of inputs (`make adc-inputs`, four of them within 3.5 mV of the
-sub-ADC thresholds) took 9 min 39 s at typical with four other simulations on the machine and
-converted within 0.715 LSB; the bench's own set took 8 min 43 s (fast_hot) and 9 min 22 s
-(slow_cold) in the same conditions (`signoff sim`, 2026-12-20).
+7 min 34 s, 7 min 18 s and 6 min 53 s at typical, slow_cold and fast_hot, under the 10-minute
+aim for one bench run. The margin depends on the machine's load: with the earlier comparator
+the same bench took 9 min 32 s, 9 min 9 s and 8 min 45 s in the CI run of 0939c2c, 9 min 31 s,
+10 min 24 s and 9 min 52 s in that of 31bf392, and 11 min 2 s, 11 min 10 s and 10 min 16 s in
+that of fb28b6a, and with the cells of f84e141 it took 9 min 13 s at slow_cold under `signoff
+sim` beside five other simulations (see the design notes). A model run took up to 6.5 min, most
+of it the characterisation of the blocks (the trim captures and sines in Verilator take about a
+minute), a trim run up to 2.2 min, an agreement run up to 5.9 min, the flow 3.8 min and the
+logic bench 1.0 min.
+
+The deck's second set of inputs (`make adc-inputs`, four of them within 3.5 mV of the sub-ADC
+thresholds) fails with the cells of f84e141: at typical the transient stopped at 9.65 us on
+'timestep too small' during a SAR strobe (2026-12-20). The same deck with reltol 4.9e-4 in
+place of 5e-4 converted the set within 0.942 LSB in 7 min 47 s, and with the earlier comparator
+within 0.715 LSB; the stall is described in the design notes.
 
 ## Use
 
