@@ -202,7 +202,8 @@ Plots
 
    Spectrum of DOUT[11:0] after trim at Delta = +0.4 % and -0.4 %, model at typical,
    2^14 samples of a full-scale sine at fs/sqrt(101), Kaiser window with beta 20
-   (`make plots` on the model bench's characterisation at typical, 2026-12-20).
+   (`make plots` on the model bench's characterisation at typical with the cells of
+   f84e141, 2026-12-20).
 
 .. figure:: dnl_inl.png
 

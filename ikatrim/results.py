@@ -75,8 +75,12 @@ def table(values_csv, rows):
     found = collections.defaultdict(lambda: collections.defaultdict(list))
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(",")[0].split()[0]
+            corner = (record["where"].split(",")[0].split() or [""])[0]
             if corner not in CORNERS:
+                row = rows.get(record["row"])
+                # a figure of the drawn layout names where it was measured, not a corner
+                if row is None or SOURCES.get(row["figure"].split(".")[0]) != "layout":
+                    raise SystemExit(f"results: no corner in {record['where']!r} of {record['row']}")
                 corner = CORNERS[0]
             try:
                 value = float(record["value"])

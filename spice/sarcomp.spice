@@ -16,7 +16,7 @@ xcintn intn vssa cap_cmim w=7u l=7u $ 75 fF a side, sets the integration time an
 xcintp intp vssa cap_cmim w=7u l=7u
 
 * latch
-xlatnn latn latp intn vssa sg13_lv_nmos w=12u l=0.5u ng=6 $ wide and 0.5 um long for low vgs: the pair keeps 43 mV of vds at balance at ss, 1.08 V, -40 C (13 mV at 4 um); 16 um gave 55 mV but decided 14 ns later at ss, 1.08 V, 85 C
+xlatnn latn latp intn vssa sg13_lv_nmos w=12u l=0.5u ng=6 $ wide for low vgs: the pair keeps 43 mV of vds at balance at ss, 1.08 V, -40 C (13 mV at 4 um)
 xlatpn latp latn intp vssa sg13_lv_nmos w=12u l=0.5u ng=6
 xlatnp latn latp vdda vdda sg13_lv_pmos w=12u l=0.5u ng=6 $ low vsg for the same headroom, large for 1/f; 0.6 uA more than 4 um at a strobe a period
 xlatpp latp latn vdda vdda sg13_lv_pmos w=12u l=0.5u ng=6
