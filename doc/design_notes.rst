@@ -419,3 +419,13 @@ Second input set stopped with the wider latch
    the whole set converted within 0.942 LSB (0.715 LSB with the 4 um latch) in 7 min 47 s. Not
    mended: the deck keeps its settings, the bench's own set runs at every corner in CI, and the
    target stands as failed in the README.
+
+Flow bench on two threads beside the whole-macro bench
+   In the clean-clone CI run of 8ae3edb (25 min 38 s in all) the whole-macro bench took 10 min
+   3 s at typical, 9 min 33 s at slow_cold and 9 min 34 s at fast_hot, over the 10-minute aim
+   at typical. All eight slots of the sign-off were busy for the whole of those runs, and for
+   their last four to six minutes the flow bench ran OpenROAD with two threads in its one slot,
+   so nine threads shared the eight cores; how much of the overrun that explains was not
+   measured. The flow now runs on one thread (NUM_CORES and the timing script's -threads): it
+   then took 6 min 17 s by itself with the same figures (0 violations, 0.743 ns and 0.218 ns of
+   slack).

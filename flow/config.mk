@@ -34,4 +34,4 @@ export CTS_BUF_DISTANCE = 100
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES = 2
+export NUM_CORES = 1

@@ -62,7 +62,7 @@ for corner in slow fast; do
     if [ "$corner" = slow ]; then lib=$slow_lib; scale=1.11; else lib=$fast_lib; scale=0.89; fi
     log=$work/timing_$corner.log
     if ! RESULTS=$results LIBERTY=$lib RC_SCALE=$scale RCX_RULES=$rules SDC=$root/flow/constraint.sdc \
-        SPEF=$work/6_final_$corner.spef openroad -exit -no_splash -threads 2 "$root/flow/report.tcl" > "$log" 2>&1; then
+        SPEF=$work/6_final_$corner.spef openroad -exit -no_splash -threads 1 "$root/flow/report.tcl" > "$log" 2>&1; then
         tail -n 20 "$log" >&2
         fail "timing at the $corner corner stopped; its log is $log"
     fi
