@@ -154,7 +154,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of f84e141 on 2026-12-20 (doc/results.rst, generated from
+figure, from the clean-clone CI run of 68d55b5 on 2026-12-20 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
@@ -176,20 +176,20 @@ Supply current, area and figure of merit
      - source
    * - analog supply current (VDDA, reference excluded), typical
      - 19.3 uA (23.1 uW at 1.2 V)
-     - whole-macro bench, extracted core, CI run of f84e141
+     - whole-macro bench, extracted core, CI run of 68d55b5
    * - the same at slow_cold and fast_hot
      - 14.5 uA and 25.7 uA
-     - whole-macro bench, extracted core, CI run of f84e141
+     - whole-macro bench, extracted core, CI run of 68d55b5
    * - drawn core (mdac with ota and cmfb), bounding box
      - 20442 um2 (180.8 um x 113.1 um)
      - layout
    * - logic, standard cells after the stock flow
      - 19741 um2 at 37 % utilization
-     - flow bench, CI run of f84e141
+     - flow bench, CI run of 68d55b5
    * - Walden figure of merit, P / (2^ENOB fs), analog supply only
      - 123 fJ a conversion step
      - 23.1 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
-       9.56), CI run of f84e141
+       9.56), CI run of 68d55b5
 
 The SAR DAC, the sub-ADC, the comparators, the bias and the steering decode are not drawn yet,
 so the macro's total area is not known. The logic's and the reference's currents were not

@@ -158,8 +158,9 @@ Findings
        device evaluation of 555 PSP instances at the circuit's own edges; looser numerics
        moved codes and were dropped, and the reset was cut from 20.75 to 8.75 periods. The
        bench took 8.7 to 9.5 min a corner under CI's load in the clean-clone CI of 0939c2c,
-       9.5 to 10.4 min in that of 31bf392 and 6.9 to 7.6 min in that of f84e141, so the
-       margin to the 10-minute aim depends on the load and is thin.
+       9.5 to 10.4 min in that of 31bf392, 6.9 to 7.6 min in that of f84e141, 9.6 to 10.1
+       min in that of 8ae3edb (the flow then on two threads) and 8.1 to 9.3 min in that of
+       68d55b5, so the margin to the 10-minute aim depends on the load and is thin.
    * - R16
      - gp = NAND(refon, dac) and gn = NOR(refoff, dac) switch on the same edge, so the VREFP
        and VREFN switches of one bottom plate overlap.
@@ -211,7 +212,8 @@ Findings
        tracking) with four other simulations on the machine. The agreement bench skips the
        settling and tracking characterisation too, pytest runs beside the sign-off, and the
        planted circuit fault aims at a short model row on the SAR backend. The clean-clone
-       CI runs of 31bf392, 0939c2c and f84e141 took 28 min 16 s, 25 min 9 s and 20 min 8 s.
+       CI runs of 31bf392, 0939c2c, f84e141 and 68d55b5 took 28 min 16 s, 25 min 9 s, 20 min
+       8 s and 24 min 47 s.
      - The CI run time in the README.
 
 Budgets after R11
