@@ -428,4 +428,5 @@ Flow bench on two threads beside the whole-macro bench
    so nine threads shared the eight cores; how much of the overrun that explains was not
    measured. The flow now runs on one thread (NUM_CORES and the timing script's -threads): it
    then took 6 min 17 s by itself with the same figures (0 violations, 0.743 ns and 0.218 ns of
-   slack).
+   slack). In the clean-clone CI run of 68d55b5 that followed, the whole-macro bench took 9 min
+   15 s, 8 min 56 s and 8 min 3 s and the flow 5 min 29 s.
