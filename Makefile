@@ -65,10 +65,12 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# the whole macro with the deck's second set of eight inputs, four of them near the sub-adc
-# thresholds, for function and run time away from the bench's own set
+# the whole macro with the deck's second and third sets of eight inputs at every corner, recorded
+# in doc/adc_inputs.rst, failures too
 adc-inputs: setup layout
-	signoff sim signoff/ikatrimadc.toml adc --corner typical --at input_set=1 --out build/adc_inputs
+	-signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at input_set=1,2 \
+		-j 6 --out build/adc_inputs
+	$(VENV)/bin/python benches/adc_inputs.py build/adc_inputs
 
 # the whole macro at three mismatch samples, recorded in doc/adc_mismatch.rst
 adc-mismatch: setup layout

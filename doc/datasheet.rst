@@ -165,6 +165,18 @@ extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme).
 Every binding row is met. The stretch row of 59 dB on SNDR is met at typical and slow_cold and
 missed at fast_hot, where one sign of Delta gives 58.99 dB.
 
+Simulating the macro
+--------------------
+
+A transient of the macro in ngspice with the kit's PSP models can stop on 'timestep too small'
+a few tens of nanoseconds after a SAR strobe, when the SAR comparator decides from near
+balance. Three of the six runs of the project's further input sets stopped this way
+(`make adc-inputs`, doc/adc_inputs.rst, 2026-12-21), while the sign-off's own eight inputs
+convert at every corner. Newton's iteration diverges to NaN while the latch regenerates, and
+ngspice retries every smaller step from that solution. Another reltol or largest step takes
+other time steps, which can pass that instant and stop at another. The design notes give the
+trace and what was tried.
+
 Supply current, area and figure of merit
 ----------------------------------------
 

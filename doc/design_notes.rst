@@ -92,6 +92,16 @@ Sub-ADC delay line kicked above the supply
    high until 16.0 T, when phi1 falls half a period after the input is sampled, and each
    comparator has a plain two-inverter clock buffer.
 
+SAR comparator tail kicked above the supply (open)
+   In the whole-macro run at typical the sarcomp's tail node rises from 0.54 V to 1.93 V within
+   1 ns of each strobe, the integration and latch nodes to 1.21 V and 1.22 V, and the top
+   plates move by about 20 mV in common mode. The tail is a 0.5/10 um device whose gate is the
+   clock and whose drain floats a threshold below the input common mode during reset, so the
+   charge of its long channel lands on the small tail node. That puts 1.93 V across a device whose supply range ends at
+   1.32 V. A tail with the long device's gate on VDDA above a short clocked switch kept the
+   peak at 0.77 V in the same run. It is not in the cell yet, because it moves the
+   comparator's characterised noise, offset and timing, and it stands in signoff/pending.
+
 Tracking switches of the SAR DAC
    Minimum-length transmission gates measured 1.9 kohm to 18 kohm over 0.35 V to 0.85 V at
    slow_cold and 1.08 V. With L = 0.4 um (NMOS 5 um, PMOS 15 um) they measure 0.61 kohm to
@@ -408,17 +418,55 @@ Whole-macro codes after the comparator's change
    strobes' kickback on the floating top plates and the timing of the decision); it was not
    traced. Both rows keep their limits (1 LSB at typical, 1.5 LSB at the corners).
 
-Second input set stopped with the wider latch
+Whole-macro run stopped in a near-balance decision (open)
    With the 12/0.5 um latch `make adc-inputs` (the deck's second set of inputs, typical)
-   stopped at 9.651 us on 'timestep too small, cause unrecorded', 23 ns into a SAR strobe of
-   the second conversion, with the latch nodes at 1.055 V and 1.027 V, still regenerating from
-   1.7 mV at the top plates, and no clock or comparator output changing near it. The same deck
-   ran past that instant with reltol 4.9e-4 in place of 5e-4, with a largest step of 19 ns in
-   place of 20 ns, and with latches of 4, 8 and 16 um, so it is a stall of the time-step
-   control at one point of this netlist rather than a state of the circuit. With reltol 4.9e-4
-   the whole set converted within 0.942 LSB (0.715 LSB with the 4 um latch) in 7 min 47 s. Not
-   mended: the deck keeps its settings, the bench's own set runs at every corner in CI, and the
-   target stands as failed in the README.
+   stopped at 9.651 us on 'timestep too small, cause unrecorded', 25 ns into the eighth SAR
+   strobe of the first conversion, with the latch nodes at 1.055 V and 1.027 V, still
+   regenerating from 1.7 mV at the top plates. The same deck ran past that instant with reltol
+   4.9e-4, with a largest step of 19 ns and with latches of 4, 8 and 16 um, so the stop depends
+   on the time steps and not on a state of the circuit.
+
+   Cause. A deck of the sarcomp alone (kept out of the project), strobed 1,200 times over
+   300 us with its input swept over 1 mV around balance, without logic or XSPICE, stopped the
+   same way in most of its runs, each run a different sweep centre. The evaluations of the
+   first PSP instance were followed under gdb, one per Newton iteration, with the time and the
+   node voltages that the OSDI model was handed. The latch regenerates over several
+   nanoseconds after the integration nodes have fallen along a linear ramp, which the
+   truncation error does not limit, so the step at the onset is 2 ns to 7 ns, comparable to the
+   latch's time constant, where the Jacobian is nearly singular. The first iterate throws the
+   latch nodes to several volts, the tail node then swings between -27 V and +15 V, junctions
+   are driven forward, and within twenty iterations the nodes reach 1e92 V and NaN. ngspice
+   then cuts the step by 8 down to 2e-19 s, and every retry starts from that NaN solution,
+   because the OSDI devices are evaluated at the last iterate, which a failed step leaves in
+   place. A failed step that stayed finite was followed by a smaller step that converged.
+
+   Attempts, none kept:
+
+   * Solver settings, on the sarcomp deck: KLU in place of SPARSE, the trapezoidal method,
+     backward Euler, a largest step of 1 ns, 2 ns or 5 ns, chgtol of 1e-15 and 1e-17, trtol
+     of 1. Each still stopped in some runs. A largest step of 1 ns or 2 ns stopped several
+     times less often at two to four times the time steps, and so did the trapezoidal method,
+     which the run-time profile above had found to move residues and codes. On the
+     whole-macro deck a largest step of 2 ns stopped the second set at typical at 13.93 us,
+     55 ns after a ninth strobe.
+   * Cell changes, on the sarcomp deck: the SR latch and buffer removed, inverters between
+     the latch and the SR latch, a capacitor on the tail or on the latch nodes, 4 um latch
+     devices, a short strong tail (which regenerates within 2 ns, at steps of 0.2 ns). All
+     stopped.
+   * A second transient after a stop, from the deck's control block, with a tighter reltol.
+     Icarus under d_cosim cannot run a second time in one ngspice process ('This VVP
+     simulation has already run and can not be reused'), so the logic ran as a Verilator
+     library built by ngspice's vlnggen script (663 s against 692 s with Icarus for the
+     bench's own set at typical, side by side, with one code differing at a near-balance
+     decision). The second set at typical then stopped at 29.65 us and at 17.17 us and
+     converted in a third run, 20.9 min in all. signoff, however, takes a run whose log holds
+     an aborted transient as giving no value, so the bench's rows would not be measured after
+     any second run, and the deck keeps one transient.
+
+   The stop is a divergence of Newton's iteration in a regenerating latch that ngspice cannot
+   recover from, and no solver setting or cell change that was tried removes it. The bench's
+   own set converts at every corner in CI, and the second and third sets are recorded with
+   their stops in doc/adc_inputs.rst. It stands in signoff/pending.
 
 Flow bench on two threads beside the whole-macro bench
    In the clean-clone CI run of 8ae3edb (25 min 38 s in all) the whole-macro bench took 10 min

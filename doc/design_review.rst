@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and again later on a
-second reading of the plan and the specification. Each finding below was shown with a failing
-case. The table gives the fix and the test or run that covers it. Where that test comes with a
+The plan was reviewed before design work by reading and arithmetic, again on a second reading
+of the plan and the specification, and once the specification stood built (the built macro
+and the plan's next parts, the rest of the macro drawn and background calibration). Each
+finding below was shown with a failing case. The table gives the fix and the test or run that covers it. Where that test comes with a
 part that is not built, the entry says so, and the part stands in signoff/pending.
 
 Findings
@@ -215,6 +216,79 @@ Findings
        CI runs of 31bf392, 0939c2c, f84e141 and 68d55b5 took 28 min 16 s, 25 min 9 s, 20 min
        8 s and 24 min 47 s.
      - The CI run time in the README.
+
+Findings on the built specification
+-----------------------------------
+
+None is mended yet. Each waits for its part or run, which stands in signoff/pending under the
+key named in the last column; R25's cause is found and written in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The corner offset and threshold rows run samples 1 to 3, whose spread is eight times
+       smaller than that of eight samples at typical.
+     - own rows, offset budget
+     - Eight samples at every corner for those decks, and the corner budget on them.
+     - Open (offset-samples-corners).
+   * - R24
+     - At fast_hot the residue is 0.15 % short of the capacitor ratio and the model carries a
+       third of it.
+     - margin (agreement, conversion)
+     - Find the cause and mend it in the circuit, or carry it in the model.
+     - Open (stage-gain-fast-hot).
+   * - R25
+     - The whole-macro bench stopped on 'timestep too small' with the deck's second set of
+       inputs at typical, 25 ns into a SAR strobe.
+     - main function cannot run
+     - Cause found, not mended. Newton's iteration diverges to NaN in the SAR comparator's
+       regenerating latch and ngspice retries every smaller step from it (design notes,
+       "Whole-macro run stopped in a near-balance decision"). No solver setting or cell
+       change that was tried removes it, and a second transient after a stop leaves the
+       bench's rows unmeasured in signoff.
+     - Open (adc-inputs). `make adc-inputs` runs the second set and a third (inputs beside
+       the sub-ADC thresholds and on the SAR's major carries) at every corner and records
+       them, stops too, in doc/adc_inputs.rst.
+   * - R26
+     - The whole-macro bench and CI sit at their time limits before more is drawn.
+     - run time
+     - CPU savings at their causes before the SAR DAC's extraction is added.
+     - Open, with layout-sardac.
+   * - R27
+     - The datasheet lacks the reference and input loads and the logic's power.
+     - integration
+     - The adc bench prints the reference currents and input charge, the flow bench the
+       logic's power.
+     - Open (datasheet-loads).
+   * - R28
+     - Faults that patch a drawn cell's schematic stop reaching the decks.
+     - check cannot fail
+     - Aim such faults at the layout scripts.
+     - Open, with layout-sardac (the two sardac faults still patch its schematic, which the
+       decks simulate while it is not drawn).
+   * - R29, R30, R31
+     - The planned dither bit is the next conversion's mode, a loop on the rounded output
+       parks up to 0.2 % from Delta, and 2^16 conversions cannot reach 0.02 %.
+     - own rows (background)
+     - Dither from state[11] or below, the loop on the unrounded value, 2^17 conversions.
+     - Open (background-calibration).
+   * - R32
+     - The top's extraction does not fit the whole-macro bench's time.
+     - run time
+     - The top in a configuration of its own with a short deck.
+     - Open (layout-top).
+   * - R33
+     - The stability deck's SAR load is one lumped capacitor a side, half the real load.
+     - binding row (stability)
+     - The deck holds the sardac itself in tracking.
+     - Open (stb-sardac-load).
 
 Budgets after R11
 -----------------

@@ -1,0 +1,100 @@
+"""Tabulates the whole-macro bench on the deck's second and third input sets at every corner."""
+
+import datetime
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from ikatrim.conversion import (  # noqa: E402
+    CaptureError,
+    parse_log,
+    worst_code_error,
+)
+
+CONVERSIONS = 8
+CORNERS = ("typical", "slow_cold", "fast_hot")
+INPUT_SETS = (1, 2)
+
+
+def run_folder(runs, corner, input_set):
+    return runs / f"{corner}_input_set_{float(input_set)}"
+
+
+def minutes(folder):
+    """Wall time from the run deck's writing to the log's last line."""
+    start = (folder / "run.sp").stat().st_mtime
+    end = (folder / "run.log").stat().st_mtime
+    return (end - start) / 60
+
+
+def stop_of(text):
+    """The simulator's own line on why the transient ended early, if it gave one."""
+    for line in text.splitlines():
+        if "Timestep too small" in line:
+            return line.strip().removeprefix("doAnalyses: TRAN:").strip()
+    return "no conversions in the log"
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: adc_inputs.py OUT_FOLDER_OF_SIGNOFF_SIM", file=sys.stderr)
+        return 2
+    runs = pathlib.Path(sys.argv[1]) / "spec" / "adc"
+
+    rows = []
+    failed = 0
+    for input_set in INPUT_SETS:
+        for corner in CORNERS:
+            folder = run_folder(runs, corner, input_set)
+            try:
+                text = (folder / "run.log").read_text(errors="replace")
+                took = minutes(folder)
+            except OSError as error:
+                print(f"adc_inputs: {folder}: {error}", file=sys.stderr)
+                return 1
+            try:
+                conversions, vref = parse_log(text, CONVERSIONS)
+                worst, where = worst_code_error(conversions, vref)
+                rows.append((input_set, corner, f"{worst:.3f}", f"{where.vin:+.4f}, {where.mode}",
+                             f"{took:.1f}"))
+            except CaptureError:
+                failed += 1
+                rows.append((input_set, corner, "stopped", stop_of(text), f"{took:.1f}"))
+
+    lines = [
+        "Whole macro on further input sets",
+        "=================================",
+        "",
+        f"Written by `make adc-inputs` (benches/adc_inputs.py) on {datetime.date.today()} from",
+        "`signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at",
+        "input_set=1,2`, six runs side by side, with the drawn core's extraction and the other cells'",
+        "schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds, set 2 inputs",
+        "beside the thresholds and on the SAR's major carries. Errors are in LSB' (1.042 mV at VIN),",
+        "and the time is the wall time of the deck. A run that stopped reads 'stopped', with the",
+        "simulator's message.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - set",
+        "     - corner",
+        "     - largest code error (LSB')",
+        "     - at VIN (V), mode",
+        "     - time (min)",
+    ]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    pathlib.Path("doc/adc_inputs.rst").write_text("\n".join(lines) + "\n")
+
+    for input_set, corner, error, where, took in rows:
+        if error == "stopped":
+            print(f"set {input_set} {corner}: stopped ({where}) after {took} min")
+        else:
+            print(f"set {input_set} {corner}: largest error {error} LSB' at {where}, {took} min")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

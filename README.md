@@ -56,12 +56,16 @@ samples.
 | flow_violations, flow_slack_slow, flow_slack_fast: routed logic, 5 % derate | 0, 0 ns, 0 ns | routed logic | 0, 0.743 ns, 0.218 ns | | |
 | core_area: bounding box of the drawn mdac | reported | layout | 20442 um2 (180.8 um x 113.1 um) | | |
 
-Every binding row is met, and signoff/pending is empty. The stretch row on SNDR is missed at
-fast_hot by 0.01 dB at one sign of Delta. The supply current at slow_cold and fast_hot is the
-whole-macro bench's figure at those corners in the same run (the row judges typical). The
-SAR comparator's latch was widened to 12/0.5 um after its noise estimate at -40 C came out at
-0.50 mV to 0.85 mV, with the input pair in triode at the latch's static balance; see "SAR
-comparator noise at -40 C in the model" in doc/design_notes.rst.
+Every binding row is met. signoff/pending holds no row of the sign-off; it lists the parts of
+the plan not built yet (the rest of the macro drawn, background calibration and their planted
+faults), the open findings of the design review on the built macro, a kick of the SAR
+comparator's tail above the supply, and the whole-macro bench's stops on other inputs (below).
+The stretch row on SNDR is missed at fast_hot by 0.01 dB at one sign of Delta. The supply
+current at slow_cold and fast_hot is the whole-macro bench's figure at those corners in the
+same run (the row judges typical). The SAR comparator's latch was widened to 12/0.5 um after
+its noise estimate at -40 C came out at 0.50 mV to 0.85 mV, with the input pair in triode at
+the latch's static balance; see "SAR comparator noise at -40 C in the model" in
+doc/design_notes.rst.
 
 ![The drawn mdac core: C1 and C2 arrays with dummy rings at the sides, ota and cmfb on the axis, switches below](doc/mdac_layout.png)
 
@@ -103,11 +107,17 @@ model run took up to 7.3 min, most of it the characterisation of the blocks (the
 and sines in Verilator take about a minute), a trim run up to 2.4 min, an agreement run up to
 7.1 min, the flow 5.5 min on one thread, the logic bench 1.0 min and the SAR model row 0.5 min.
 
-The deck's second set of inputs (`make adc-inputs`, four of them within 3.5 mV of the sub-ADC
-thresholds) fails with the cells of f84e141: at typical the transient stopped at 9.65 us on
-'timestep too small' during a SAR strobe (2026-12-20). The same deck with reltol 4.9e-4 in
-place of 5e-4 converted the set within 0.942 LSB in 7 min 47 s, and with the earlier comparator
-within 0.715 LSB; the stall is described in the design notes.
+The whole-macro bench does not yet convert every input. `make adc-inputs` runs the deck's
+second set of inputs (four within 3.5 mV of the sub-ADC thresholds) and a third (inputs beside
+the thresholds and on the SAR's major carries) at every corner, and in its run of 2026-12-21
+(doc/adc_inputs.rst, extracted core) three of the six runs stopped on 'timestep too small' 23
+ns to 31 ns after a SAR strobe: the second set at typical and the third at slow_cold and
+fast_hot. The other three converted within 0.829 LSB in 9.7 to 10.5 min each, six runs side
+by side. Traced on a deck of the SAR comparator alone, the stop is a divergence of Newton's
+iteration to NaN in the regenerating latch, from which ngspice retries every smaller step and
+cannot recover. No solver setting or cell change that was tried removes it, and signoff counts
+a second transient after a stop as a run without figures. The findings are in the design notes
+("Whole-macro run stopped in a near-balance decision"), and the item stands in signoff/pending.
 
 ## Use
 
@@ -134,7 +144,7 @@ Other targets, whose results are recorded in doc/ (failures too):
 | `make layout-png` | writes doc/mdac_layout.png |
 | `make crossed` | runs the short benches at the crossed corners into doc/crossed_corners.rst |
 | `make adc-mismatch` | converts at three mismatch samples into doc/adc_mismatch.rst |
-| `make adc-inputs` | converts the deck's second set of eight inputs at typical |
+| `make adc-inputs` | converts the deck's second and third sets of eight inputs at every corner into doc/adc_inputs.rst |
 | `make model-sim` | builds the real-number model with the RTL in Verilator (build/model/) |
 | `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners |
@@ -161,4 +171,4 @@ every row at each corner with its source, with the plots of the model and the dr
 | ikatrim/ | Python: characterisation, model runs, spectrum, code density, trim procedure, the model's command benches |
 | signoff/ | the sign-off configurations (ikatrimadc, and ota, cmfb and mdac for the drawn cells), the locked limits' copy and the pending list |
 | tests/ | pytest cases (cases/ holds the inputs written here, faults/ the planted faults) |
-| doc/ | datasheet, design review table, design notes, crossed corners, mismatch runs, model margins and plots |
+| doc/ | datasheet, design review table, design notes, crossed corners, mismatch runs, further input sets, model margins and plots |
