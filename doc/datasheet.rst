@@ -171,7 +171,8 @@ Simulating the macro
 A transient of the macro in ngspice with the kit's PSP models can stop on 'timestep too small'
 a few tens of nanoseconds after a SAR strobe, when the SAR comparator decides from near
 balance. Three of the six runs of the project's further input sets stopped this way
-(`make adc-inputs`, doc/adc_inputs.rst, 2026-12-21), while the sign-off's own eight inputs
+(`make adc-inputs` on the extracted core and the other cells' schematics, doc/adc_inputs.rst,
+2026-12-21), while the sign-off's own eight inputs
 convert at every corner. Newton's iteration diverges to NaN while the latch regenerates, and
 ngspice retries every smaller step from that solution. Another reltol or largest step takes
 other time steps, which can pass that instant and stop at another. The design notes give the
