@@ -28,9 +28,9 @@ it simulates its capacitance extraction. The other cells (bias, steer, subadc, s
 are simulated from their schematics with estimated wire loads. The real-number model takes every
 parameter from block simulations at the same corner and mismatch sample. The figures below were
 printed by `signoff run` in `make test` (`.ci/run` on a clean clone of 68d55b5 on 2026-12-20, 24
-min 47 s in all), where every configuration ends SIGNOFF PASS. The clean-clone CI run of
-ca4d6d4 on 2026-12-21 (25 min 4 s) ended SIGNOFF PASS on every configuration with every figure
-equal. The schematic column of a row on the drawn core comes from `signoff sim ... --schematic`
+min 47 s in all), where every configuration ends SIGNOFF PASS. The clean-clone CI runs of
+ca4d6d4 and 474cd2a on 2026-12-21 (25 min 4 s and 24 min 54 s) ended SIGNOFF PASS on every
+configuration with every figure equal. The schematic column of a row on the drawn core comes from `signoff sim ... --schematic`
 on the same cells on 2026-12-20. Noise
 of the clocked circuits is an estimate from .noise. doc/datasheet.rst has every row with its
 samples.
@@ -96,11 +96,12 @@ are recorded in doc/crossed_corners.rst (`make crossed`, schematic), and the who
 three mismatch samples in doc/adc_mismatch.rst (`make adc-mismatch`); all three were made
 again on 2026-12-20 with the cells of f84e141.
 
-Run times in the CI run of ca4d6d4, where every configuration ran at once: the whole-macro bench
-took 9 min 13 s, 9 min 12 s and 9 min 7 s at typical, slow_cold and fast_hot, under the
-10-minute aim for one bench run, a model run up to 7.0 min, a trim run up to 2.2 min, an
-agreement run up to 8.3 min, the flow 5.9 min, the logic bench 1.3 min and the SAR model row
-0.5 min. In that of 68d55b5 the whole-macro bench took 9 min 15 s, 8 min 56 s and 8 min 3 s.
+Run times in the CI run of 474cd2a, where every configuration ran at once: the whole-macro bench
+took 9 min 45 s, 9 min 20 s and 8 min 51 s at typical, slow_cold and fast_hot, under the
+10-minute aim for one bench run, a model run up to 7.0 min, a trim run up to 2.4 min, an
+agreement run up to 7.7 min, the flow 6.7 min, the logic bench 1.1 min and the SAR model row
+0.6 min. In that of ca4d6d4 the whole-macro bench took 9 min 13 s, 9 min 12 s and 9 min 7 s,
+and in that of 68d55b5 9 min 15 s, 8 min 56 s and 8 min 3 s.
 The margin depends on the machine's load: with the same cells it took 7 min 34 s, 7 min 18 s
 and 6 min 53 s in the CI run of f84e141, and 10 min 3 s, 9 min 33 s and 9 min 34 s in that of
 8ae3edb, where the flow bench still ran on two threads; with the earlier
