@@ -65,11 +65,11 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# the whole macro with the deck's second and third sets of eight inputs at every corner, recorded
-# in doc/adc_inputs.rst, failures too
+# the whole macro with the deck's further sets of eight inputs at every corner, recorded in
+# doc/adc_inputs.rst, failures too
 adc-inputs: setup layout
-	-signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at input_set=1,2 \
-		-j 6 --out build/adc_inputs
+	-signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at input_set=1,2,3 \
+		-j 3 --out build/adc_inputs
 	$(VENV)/bin/python benches/adc_inputs.py build/adc_inputs
 
 # the whole macro at three mismatch samples, recorded in doc/adc_mismatch.rst

@@ -24,16 +24,18 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 
 * inputs: the bench's own set; with input_set=1 a second set with four inputs within 3.5 mV of
 * the sub-adc thresholds (+-125 mV); with input_set=2 a third set beside those thresholds and on
-* the sar's major carries (s = 128, 256 and 384 at -383, -250, 0, +250 and +384 mV)
+* the sar's major carries (s = 128, 256 and 384 at -383, -250, 0, +250 and +384 mV); with
+* input_set=3 a fourth set within 0.3 mV of the sar's further carries (s = 64, 192, 288, 320
+* and 448) in every sub-adc decision
 .param input_set=0
-.param vin0={input_set > 1.5 ? -0.3828 : input_set > 0.5 ? -0.4613 : -0.49}
-.param vin1={input_set > 1.5 ? -0.2495 : input_set > 0.5 ? -0.1279 : -0.14}
-.param vin2={input_set > 1.5 ? -0.1262 : input_set > 0.5 ? -0.1218 : -0.11}
-.param vin3={input_set > 1.5 ? 0.0006 : input_set > 0.5 ? -0.0377 : 0.0123}
-.param vin4={input_set > 1.5 ? 0.0009 : input_set > 0.5 ? 0.0581 : 0.11}
-.param vin5={input_set > 1.5 ? 0.1244 : input_set > 0.5 ? 0.1223 : 0.14}
-.param vin6={input_set > 1.5 ? 0.2506 : input_set > 0.5 ? 0.1281 : 0.30}
-.param vin7={input_set > 1.5 ? 0.3839 : input_set > 0.5 ? 0.4127 : 0.49}
+.param vin0={input_set > 2.5 ? -0.4498 : input_set > 1.5 ? -0.3828 : input_set > 0.5 ? -0.4613 : -0.49}
+.param vin1={input_set > 2.5 ? -0.3166 : input_set > 1.5 ? -0.2495 : input_set > 0.5 ? -0.1279 : -0.14}
+.param vin2={input_set > 2.5 ? -0.1833 : input_set > 1.5 ? -0.1262 : input_set > 0.5 ? -0.1218 : -0.11}
+.param vin3={input_set > 2.5 ? -0.0668 : input_set > 1.5 ? 0.0006 : input_set > 0.5 ? -0.0377 : 0.0123}
+.param vin4={input_set > 2.5 ? 0.0333 : input_set > 1.5 ? 0.0009 : input_set > 0.5 ? 0.0581 : 0.11}
+.param vin5={input_set > 2.5 ? 0.0669 : input_set > 1.5 ? 0.1244 : input_set > 0.5 ? 0.1223 : 0.14}
+.param vin6={input_set > 2.5 ? 0.1834 : input_set > 1.5 ? 0.2506 : input_set > 0.5 ? 0.1281 : 0.30}
+.param vin7={input_set > 2.5 ? 0.4501 : input_set > 1.5 ? 0.3839 : input_set > 0.5 ? 0.4127 : 0.49}
 
 * Input i is applied 13 periods before the frame of its first conversion starts, in the amplify
 * phase of the conversion before, so it has settled long before its sampling phase at 7.5.

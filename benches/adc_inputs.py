@@ -1,4 +1,4 @@
-"""Tabulates the whole-macro bench on the deck's second and third input sets at every corner."""
+"""Tabulates the whole-macro bench on the deck's further input sets at every corner."""
 
 import datetime
 import pathlib
@@ -14,7 +14,7 @@ from ikatrim.conversion import (  # noqa: E402
 
 CONVERSIONS = 8
 CORNERS = ("typical", "slow_cold", "fast_hot")
-INPUT_SETS = (1, 2)
+INPUT_SETS = (1, 2, 3)
 
 
 def run_folder(runs, corner, input_set):
@@ -68,11 +68,12 @@ def main():
         "",
         f"Written by `make adc-inputs` (benches/adc_inputs.py) on {datetime.date.today()} from",
         "`signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at",
-        "input_set=1,2`, six runs side by side, with the drawn core's extraction and the other cells'",
-        "schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds, set 2 inputs",
-        "beside the thresholds and on the SAR's major carries. Errors are in LSB' (1.042 mV at VIN),",
-        "and the time is the wall time of the deck. A run that stopped reads 'stopped', with the",
-        "simulator's message.",
+        "input_set=1,2,3 -j 3`, three runs side by side, with the drawn core's extraction and the",
+        "other cells' schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds,",
+        "set 2 inputs beside the thresholds and on the SAR's major carries, and set 3 inputs within",
+        "0.3 mV of the SAR's further carries (S = 64, 192, 288, 320 and 448) under every sub-ADC",
+        "decision. Errors are in LSB' (1.042 mV at VIN), and the time is the wall time of the deck.",
+        "A run that stopped reads 'stopped', with the simulator's message.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
