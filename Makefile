@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := signoff/ikatrimadc.limits.toml
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: setup cosim adc adc-inputs adc-mismatch test pytest signoff pending clean layout layout-png crossed plots model-margins
+.PHONY: setup cosim adc adc-inputs adc-mismatch sarcomp-stop test pytest signoff pending clean layout layout-png crossed plots model-margins
 
 setup: $(VENV)/.done cosim
 
@@ -71,6 +71,18 @@ adc-inputs: setup layout
 	-signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at input_set=1,2,3 \
 		-j 3 --out build/adc_inputs
 	$(VENV)/bin/python benches/adc_inputs.py build/adc_inputs
+
+# the sar comparator alone at typical, strobed near balance, which stops the simulator in
+# under a second (design notes)
+SPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+sarcomp-stop:
+	mkdir -p build/sarcomp_stop
+	printf '.lib %s/models/cornerMOSlv.lib mos_tt\n.lib %s/models/cornerRES.lib res_typ\n.lib %s/models/cornerCAP.lib cap_typ\n.temp 27\n' \
+		$(SPICE_MODELS) $(SPICE_MODELS) $(SPICE_MODELS) > build/sarcomp_stop/header.spice
+	{ echo 'set num_threads=1'; echo 'set norefvalue'; for f in $(SPICE_MODELS)/osdi/*.osdi; do echo "osdi $$f"; done; } \
+		> build/sarcomp_stop/.spiceinit
+	-cd build/sarcomp_stop && ngspice -b ../../benches/sarcomp_stop.sp > run.log 2>&1
+	grep -E 'Timestep too small|end_time|Accepted' build/sarcomp_stop/run.log
 
 # the whole macro at three mismatch samples, recorded in doc/adc_mismatch.rst
 adc-mismatch: setup layout
