@@ -4,6 +4,7 @@ ota loop stability in amplify
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cmfb.spice
 .include $ROOT/spice/mdac.spice
+.include $ROOT/spice/sardac.spice
 .param injd=0 injc=0 curd=0 curc=0
 
 vdda vdda 0 {vdd}
@@ -22,14 +23,8 @@ xbiasd vbnd vbpd vbcmd vcmid vdda 0 bias
 xmdac vcm vcm resp resn vrefp vrefn vcm vcmid phi1 phi1 phi2 vdda vdda vdda vdda 0
 + vdda vdda vdda vbnd vbpd vbcmd vdda 0 mdac
 
-* sar load: 240 tracking units on each output, 16 on vcm, top plates to vcm through 2 kohm for the
-* sample switch
-xsarp topp resp cap_cmim w=18.4u l=18.4u
-xsarq topp vcm cap_cmim w=4.6u l=4.6u
-xtopp topp vcm 0 rppd w=1u l=8u b=0
-xsarn topn resn cap_cmim w=18.4u l=18.4u
-xsarm topn vcm cap_cmim w=4.6u l=4.6u
-xtopn topn vcm 0 rppd w=1u l=8u b=0
+* sar load: the sar dac itself, held in tracking with its top plates on vcm
+xsard resp resn toppd topnd vrefp vrefn vcm vdda vdda 0 0 0 0 0 0 0 0 0 vdda 0 sardac
 
 * tian probes between the outputs and c2's bottom plates
 vprp xmdac.b2p resp dc 0 ac {injd}
@@ -54,8 +49,8 @@ lcmcd cmcd xmdac.cmc 1e9
 
 * common-mode loop on the ota and cmfb alone
 * its break must split the outputs between the cmfb path and the path through c2 and the input
-* pair, which share the cmc net inside the mdac, so this loop keeps lumped capacitors for c1, c2
-* and the sar load
+* pair, which share the cmc net inside the mdac, so this loop keeps lumped capacitors for c1 and
+* c2. the sar load is the sar dac in tracking, as above
 xbiasc vbnc vbpc vbcmc vcmic vdda 0 bias
 xdut sn sp opr onr cmc vbnc vbpc vdda 0 ota
 xcmfb outp outn cmc vcm vbcmc phi1 phi2 vdda 0 cmfb
@@ -63,12 +58,7 @@ xc2p sp outp cap_cmim w=12.8u l=12.8u
 xc1p sp vcm cap_cmim w=12.8u l=12.8u
 xc2n sn outn cap_cmim w=12.8u l=12.8u
 xc1n sn vcm cap_cmim w=12.8u l=12.8u
-xsaro topo outp cap_cmim w=18.4u l=18.4u
-xsarr topo vcm cap_cmim w=4.6u l=4.6u
-xtopo topo vcm 0 rppd w=1u l=8u b=0
-xsars tops outn cap_cmim w=18.4u l=18.4u
-xsart tops vcm cap_cmim w=4.6u l=4.6u
-xtops tops vcm 0 rppd w=1u l=8u b=0
+xsarc outp outn toppc topnc vrefp vrefn vcm vdda vdda 0 0 0 0 0 0 0 0 0 vdda 0 sardac
 
 vprop outp opr dc 0 ac {injc}
 vpron outn onr dc 0 ac {injc}

@@ -234,6 +234,17 @@ Whole-macro run stopped at the sub-ADC reset
    above) both ran through at typical, and the delay line was later removed (see Sub-ADC
    delay line kicked above the supply).
 
+SAR load on the amplifier half its real size
+   The stability deck held the SAR DAC as one 511 fF cmim and a 33 fF hold capacitor a side.
+   With the sardac itself in its place, held in tracking (`signoff sim ... stb`, schematic sardac,
+   extracted core), the differential phase margin at fast_hot fell from 65.6 deg to 53.9 deg,
+   below the 60 deg of stability_differential. Every tracking switch was a transmission gate of
+   the MSB's size (5/0.4 um and 15/0.4 um), so the eighteen gates added their channels and
+   junctions to resp and resn. Fix: each tracking switch is scaled with its bit's weight down to
+   the kit's minimum width, which keeps every bit's time constant. The margin is then 63.9, 68.5
+   and 61.9 deg at typical, slow_cold and fast_hot, and residue_settling reads 0.013 mV at
+   fast_hot.
+
 Drawn core
 ----------
 

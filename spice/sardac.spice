@@ -22,9 +22,9 @@ xtonan1 tonmid trkbuf vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xtonan2 tonnand trkd tonmid vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xtonap1 tonnand trkbuf vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xtonap2 tonnand trkd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xton1n ton tonnand vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 $ 18 tracking nmos gates, about 0.4 pF
+xton1n ton tonnand vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 $ 18 tracking nmos gates, about 0.1 pF, kept for sharp edges
 xton1p ton tonnand vdda vdda sg13_lv_pmos w=8u l=0.13u ng=4
-xton2n tonb ton vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4 $ 18 tracking pmos gates, about 1 pF
+xton2n tonb ton vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4 $ 18 tracking pmos gates, about 0.25 pF
 xton2p tonb ton vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8
 xronrn1 refon trkbuf vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xronrn2 refon trkd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
@@ -338,10 +338,10 @@ xinvp7n gpb7 gp7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp7p gpb7 gp7 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn7n gnb7 gn7 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn7p gnb7 gn7 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp7n botp7 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp7p botp7 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn7n botn7 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn7p botn7 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp7n botp7 ton resp vssa sg13_lv_nmos w=2.5u l=0.4u ng=1 $ half of bit 8, so each bit tracks with the same time constant
+xtrkp7p botp7 tonb resp vdda sg13_lv_pmos w=7.5u l=0.4u ng=2
+xtrkn7n botn7 ton resn vssa sg13_lv_nmos w=2.5u l=0.4u ng=1
+xtrkn7p botn7 tonb resn vdda sg13_lv_pmos w=7.5u l=0.4u ng=2
 xrefp7h botp7 gp7 vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xrefp7l botp7 gn7 vrefn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrefn7h botn7 gnb7 vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
@@ -492,10 +492,10 @@ xinvp6n gpb6 gp6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp6p gpb6 gp6 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn6n gnb6 gn6 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn6p gnb6 gn6 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp6n botp6 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp6p botp6 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn6n botn6 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn6p botn6 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp6n botp6 ton resp vssa sg13_lv_nmos w=1.25u l=0.4u ng=1 $ scaled with the bit's weight
+xtrkp6p botp6 tonb resp vdda sg13_lv_pmos w=3.75u l=0.4u ng=1
+xtrkn6n botn6 ton resn vssa sg13_lv_nmos w=1.25u l=0.4u ng=1
+xtrkn6p botn6 tonb resn vdda sg13_lv_pmos w=3.75u l=0.4u ng=1
 xrefp6h botp6 gp6 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp6l botp6 gn6 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn6h botn6 gnb6 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -582,10 +582,10 @@ xinvp5n gpb5 gp5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp5p gpb5 gp5 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn5n gnb5 gn5 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn5p gnb5 gn5 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp5n botp5 ton vcm vssa sg13_lv_nmos w=5u l=0.4u ng=2 $ holds vcm while the others track
-xtrkp5p botp5 tonb vcm vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn5n botn5 ton vcm vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn5p botn5 tonb vcm vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp5n botp5 ton vcm vssa sg13_lv_nmos w=0.63u l=0.4u ng=1 $ holds vcm while the others track, scaled with the weight
+xtrkp5p botp5 tonb vcm vdda sg13_lv_pmos w=1.88u l=0.4u ng=1
+xtrkn5n botn5 ton vcm vssa sg13_lv_nmos w=0.63u l=0.4u ng=1
+xtrkn5p botn5 tonb vcm vdda sg13_lv_pmos w=1.88u l=0.4u ng=1
 xrefp5h botp5 gp5 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp5l botp5 gn5 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn5h botn5 gnb5 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -640,10 +640,10 @@ xinvp4n gpb4 gp4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp4p gpb4 gp4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn4n gnb4 gn4 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn4p gnb4 gn4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp4n botp4 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp4p botp4 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn4n botn4 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn4p botn4 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp4n botp4 ton resp vssa sg13_lv_nmos w=0.32u l=0.4u ng=1
+xtrkp4p botp4 tonb resp vdda sg13_lv_pmos w=0.94u l=0.4u ng=1
+xtrkn4n botn4 ton resn vssa sg13_lv_nmos w=0.32u l=0.4u ng=1
+xtrkn4p botn4 tonb resn vdda sg13_lv_pmos w=0.94u l=0.4u ng=1
 xrefp4h botp4 gp4 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp4l botp4 gn4 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn4h botn4 gnb4 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -682,10 +682,10 @@ xinvp3n gpb3 gp3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp3p gpb3 gp3 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn3n gnb3 gn3 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn3p gnb3 gn3 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp3n botp3 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp3p botp3 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn3n botn3 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn3p botn3 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp3n botp3 ton resp vssa sg13_lv_nmos w=0.16u l=0.4u ng=1
+xtrkp3p botp3 tonb resp vdda sg13_lv_pmos w=0.47u l=0.4u ng=1
+xtrkn3n botn3 ton resn vssa sg13_lv_nmos w=0.16u l=0.4u ng=1
+xtrkn3p botn3 tonb resn vdda sg13_lv_pmos w=0.47u l=0.4u ng=1
 xrefp3h botp3 gp3 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp3l botp3 gn3 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn3h botn3 gnb3 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -716,10 +716,10 @@ xinvp2n gpb2 gp2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp2p gpb2 gp2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn2n gnb2 gn2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn2p gnb2 gn2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp2n botp2 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp2p botp2 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn2n botn2 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn2p botn2 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp2n botp2 ton resp vssa sg13_lv_nmos w=0.15u l=0.4u ng=1 $ nmos at the kit's minimum width
+xtrkp2p botp2 tonb resp vdda sg13_lv_pmos w=0.24u l=0.4u ng=1
+xtrkn2n botn2 ton resn vssa sg13_lv_nmos w=0.15u l=0.4u ng=1
+xtrkn2p botn2 tonb resn vdda sg13_lv_pmos w=0.24u l=0.4u ng=1
 xrefp2h botp2 gp2 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp2l botp2 gn2 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn2h botn2 gnb2 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -746,10 +746,10 @@ xinvp1n gpb1 gp1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvp1p gpb1 gp1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn1n gnb1 gn1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinvn1p gnb1 gn1 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xtrkp1n botp1 ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkp1p botp1 tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkn1n botn1 ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkn1p botn1 tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkp1n botp1 ton resp vssa sg13_lv_nmos w=0.15u l=0.4u ng=1 $ kit's minimum, faster than the scaled size
+xtrkp1p botp1 tonb resp vdda sg13_lv_pmos w=0.15u l=0.4u ng=1
+xtrkn1n botn1 ton resn vssa sg13_lv_nmos w=0.15u l=0.4u ng=1
+xtrkn1p botn1 tonb resn vdda sg13_lv_pmos w=0.15u l=0.4u ng=1
 xrefp1h botp1 gp1 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefp1l botp1 gn1 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefn1h botn1 gnb1 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -774,10 +774,10 @@ xinvp0n gpb0 gp0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 $ interlock only
 xinvp0p gpb0 gp0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 xinvn0n gnb0 gn0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinvn0p gnb0 gn0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
-xtrkpdn botpd ton resp vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkpdp botpd tonb resp vdda sg13_lv_pmos w=15u l=0.4u ng=2
-xtrkndn botnd ton resn vssa sg13_lv_nmos w=5u l=0.4u ng=2
-xtrkndp botnd tonb resn vdda sg13_lv_pmos w=15u l=0.4u ng=2
+xtrkpdn botpd ton resp vssa sg13_lv_nmos w=0.15u l=0.4u ng=1
+xtrkpdp botpd tonb resp vdda sg13_lv_pmos w=0.15u l=0.4u ng=1
+xtrkndn botnd ton resn vssa sg13_lv_nmos w=0.15u l=0.4u ng=1
+xtrkndp botnd tonb resn vdda sg13_lv_pmos w=0.15u l=0.4u ng=1
 xrefpdh botpd gp0 vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrefpdl botpd gn0 vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrefndh botnd refoff vrefp vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
