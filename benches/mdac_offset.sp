@@ -20,17 +20,18 @@ rcm vcm0 vcm 50
 rinp vcm0 vinp 1k
 rinn vcm0 vinn 1k
 
-* after the ramp, 10 periods of reset toggling, then one conversion in mode a and one in mode b,
-* both with d = 0. phi1 lasts 8.5 periods and phi2 6.5, and the residue is read when trke would
-* fall, 6 periods after phi2 rises. every phase is the sum of a reset source and a conversion source
-* The logic toggles for 20 periods in reset. 10 move the offset by under 5 uV and save about 3 s
-* of run time a period.
+* after the ramp and the bias start-up, 8 periods of reset toggling, then one conversion in mode a
+* and one in mode b, both with d = 0. phi1 lasts 8.5 periods and phi2 6.5, and the residue is
+* read when trke would fall, 6 periods after phi2 rises. every phase is the sum of a reset source
+* and a conversion source
+* The logic toggles for 20 periods in reset. The deck keeps the last 8, which move the offset by
+* under 5 uV against 10 at every corner and save about 4 s of run time a period.
 .param tconv = {16*tp}
-vphi1r phi1r 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 10)
+vphi1r phi1r 0 pulse(0 {vdd} {4.05*tp} 1n 1n {0.4*tp-1n} {tp} 8)
 vphi1 phi1 phi1r pulse(0 {vdd} {12*tp} 1n 1n {8.5*tp-1n} {tconv} 2)
-vphi1er phi1er 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 10)
+vphi1er phi1er 0 pulse(0 {vdd} {4.05*tp} 1n 1n {0.4*tp-1n} {tp} 8)
 vphi1e phi1e phi1er pulse(0 {vdd} {12*tp} 1n 1n {8*tp-1n} {tconv} 2)
-vphi2r phi2r 0 pulse(0 {vdd} {2.55*tp} 1n 1n {0.4*tp-1n} {tp} 10)
+vphi2r phi2r 0 pulse(0 {vdd} {4.55*tp} 1n 1n {0.4*tp-1n} {tp} 8)
 vphi2 phi2 phi2r pulse(0 {vdd} {21*tp} 1n 1n {6.5*tp-1n} {tconv} 2)
 vmode modeb 0 pwl(0 0 {27.75*tp} 0 {27.75*tp+1n} {vdd})
 vdp dp 0 0
