@@ -8,6 +8,7 @@ simulation, a refused capture or an unreadable output ends it with a non-zero ex
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,6 +22,7 @@ FORCED_DELTA = (0.004, -0.004)
 AGREE_INPUTS = (-0.45, -0.30, -0.20, -0.05, 0.05, 0.20, 0.30, 0.45)
 IDEAL = characterise.ROOT / "model" / "ideal.params"
 SAR_STEP = next(step for step in characterise.STEPS if step.name == "sardac_caps")
+_MISMATCH_LIBRARY = re.compile(r"^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 AGREE_STEP = characterise.Step(
     "agree",
     "benches/agree.sp",
@@ -51,6 +53,11 @@ def binary():
 def seed():
     """The sample's seed where signoff gives one, else a fixed one."""
     return int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+def mismatch_sample(header):
+    """A run on the kit's mismatch libraries is a sample; the density row reads only the others."""
+    return bool(_MISMATCH_LIBRARY.search(pathlib.Path(header).read_text()))
 
 
 def error_pct(estimate, reference):
@@ -91,13 +98,14 @@ def model_bench(header, netlist, folder):
         print(f"sndr_db = {spectrum.sndr(dout).sndr_db:.3f}")
         print(f"trim_error_pct = {error_pct(result.delta, target):.5f}")
 
-    # code density at the sample's own Delta
+    # code density at the part's own Delta, which dnl_stretch reads only without mismatch
     own = folder / "model.params"
     params.write(own, values)
-    result = trimmed_word(own, folder, "own", noise_seed)
-    dout = sine_dout(own, folder, "density_own", result.word, noise_seed + 2,
-                     DENSITY_AMPLITUDE, DENSITY_CONVERSIONS)
-    print(f"dnl_lsb = {density.code_density(dout).worst_dnl[0]:.4f}")
+    if not mismatch_sample(header):
+        result = trimmed_word(own, folder, "own", noise_seed)
+        dout = sine_dout(own, folder, "density_own", result.word, noise_seed + 2,
+                         DENSITY_AMPLITUDE, DENSITY_CONVERSIONS)
+        print(f"dnl_lsb = {density.code_density(dout).worst_dnl[0]:.4f}")
     print(f"delta_pct = {100 * params.delta(values):.5f}")
 
 

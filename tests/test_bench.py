@@ -1,6 +1,10 @@
+import pathlib
+
 import pytest
 
 from ikatrim import bench
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def transistor_residues(values):
@@ -65,3 +69,13 @@ def test_environment_missing_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_mismatch_sample_from_the_header():
+    assert bench.mismatch_sample(CASES / "header_sample.spice")
+    assert not bench.mismatch_sample(CASES / "header_nominal.spice")
+
+
+def test_mismatch_sample_missing_header_fails():
+    with pytest.raises(OSError):
+        bench.mismatch_sample(CASES / "header_absent.spice")
