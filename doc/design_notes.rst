@@ -489,3 +489,87 @@ Flow bench on two threads beside the whole-macro bench
    then took 6 min 17 s by itself with the same figures (0 violations, 0.743 ns and 0.218 ns of
    slack). In the clean-clone CI run of 68d55b5 that followed, the whole-macro bench took 9 min
    15 s, 8 min 56 s and 8 min 3 s and the flow 5 min 29 s.
+
+Near-balance stop traced to the simulator
+   The stop of "Whole-macro run stopped in a near-balance decision" is reproduced by the
+   comparator alone. `make sarcomp-stop` strobes the sarcomp at typical with its inputs 0.25 mV
+   below balance, through kit resistors onto top-plate capacitors, and ngspice 45 stops with
+   'timestep too small' at 1.154 us, 29 ns after the fifth strobe, within 1.5 s. Three
+   behaviours of the simulator combine there.
+
+   * ngspice's Newton loop (its NIiter routine) raises every iteration limit below 100 to
+     100, so itl4 has no effect below 100. The stop deck gives the same stop, 9,144
+     iterations and 184 rejected timepoints with itl4 = 5, 50 and 100. With 200 it ran on to
+     24.4 us and stopped there.
+   * The kit's PSP103 is an OSDI model without $limit, and the OSDI loader evaluates it at the
+     last iterate. A rejected timepoint leaves that iterate in place, so every retry at an
+     eighth of the step starts from it. In the earlier trace the nodes stayed within 16 V for
+     14 iterations of the failing attempt, then reached 1.2 kV, 1e92 V and NaN within four
+     more, and each retry began from NaN. A failed attempt that stayed finite was followed by
+     a smaller step that converged.
+   * The truncation error test weighs each device's charge against its own total charge, so a
+     latch imbalance of a few millivolts passes unseen. In a run of the comparator alone the
+     step was 4.6 ns and then 7.3 ns while the latch nodes went from 0.4 mV to 13 mV apart, and
+     in the traced run the latch nodes were 122 mV apart, having doubled in the last 1.9 ns,
+     when ngspice tried a step of 3.75 ns. Newton diverges on such a step across several
+     regeneration time constants.
+
+   Further attempts on the comparator alone, none kept: a largest step of 1 ns (one of three
+   300 us runs still stopped, at 233 us, and each took five minutes against about 100 s); a
+   6 fF cap_cmim across latn and latp, so that the step control sees the imbalance as a
+   charge (stopped at 123 us and 53 us), and the same with chgtol 1e-16 (stopped at 254 us
+   with twice the timepoints); the tail of "sarcomp-tail-kick" with the long device's gate
+   on vdda and a 1/0.13 um clocked switch in series (one of three runs stopped, at 113 us,
+   against three of three with the present tail). A smaller step or a tighter tolerance makes
+   the stop rarer at a large cost in run time, and a cell change only moves it, because every
+   latch regenerates from near balance through a range that the step control cannot see.
+
+   With the SAR DAC's scaled tracking switches (547612e), `make adc-inputs` now runs three
+   sets at every corner. Sets 1 and 3 at slow_cold and set 2 at typical stopped 29 ns to 49 ns
+   after a SAR strobe, and the other six runs converted within 0.994 LSB' ("Whole macro on
+   further input sets"). The item stays in signoff/pending as a fault of the simulator.
+
+Run time of the model chain and the whole-macro bench
+   The run folders of the clean-clone CI run of 474cd2a hold about 180 bench-minutes. The model
+   chain took 113 of them (model 72 over 12 runs, agreement 23 over 3, trim 17.5 over 9), the
+   whole-macro bench 28 and the settling row 11.5. A model run at typical by itself took 247 s,
+   215 s of it in the characterisation: settling 107 s, mdac_offset 34 s, subadc_thresholds
+   17 s, sardac_caps 16 s and tracking 10 s.
+
+   Three savings were kept. They are given as user CPU time of the deck at typical, run by hand
+   two at a time on the same netlist.
+
+   * mdac_offset keeps the last 8 of its 10 reset periods, after the bias has started: 32.6 s
+     to 24.2 s. The offset moved by 1.2 uV at typical, 4.9 uV at slow_cold and 3.3 uV at
+     fast_hot. The last 7 periods moved it by 8.4 uV at slow_cold, and 7 periods straight
+     after the ramp by 18 uV at fast_hot, where the bias takes 1.45 us to start, so both were
+     dropped. The deck runs in the offset rows and in every characterisation, about 40 times
+     a CI run.
+   * tracking takes a largest step of 0.1 ns in place of the 0.05 ns that its time step set:
+     14.9 s to 6.3 s, and track_tau went from 1.15276 ns to 1.15246 ns. With 1 ns it moved by
+     0.9 %.
+   * The model bench runs the trim and the 2^17-conversion density sine at the part's own
+     Delta only without mismatch, because dnl_stretch reads no sample. That saves about 23 s
+     in each of its nine sample runs.
+
+   The model bench at typical gave 59.337 dB and 59.294 dB of SNDR (59.337 dB and 59.300 dB
+   before), a trim error of 0.00065 % and 0.00083 % (0.00048 % and 0.00083 %), the same DNL
+   (0.1695 LSB) and Delta (0.01434 %), and took 216 s against 247 s.
+
+   Not kept:
+
+   * The settling characterisation spends 2,630 of its 3,739 timepoints in its 10 reset
+     periods, but the full-scale residue after 12 periods of amplify depends on them: 499.629
+     mV after all 10, 499.457 mV after the last 5, 499.269 mV after the last 3, and 499.189 mV
+     after the first 2, while the remainder after 6 periods grew from 7.5 uV to 13.5 uV. With
+     reltol 5e-4 it took 82 s against 119 s, and the remainder changed sign (-8.9 uV).
+   * The logic's clock as a digital source (XSPICE d_source) in place of the pulse source and
+     its bridge, to drop the clock's breakpoints: the co-simulation then received events
+     behind its own time ('time reversal ... in Icarus Shim VPI').
+
+   The whole-macro bench at typical (input_set=1, ngspice rusage) took 468 s of CPU for
+   14,049 accepted and 3,933 rejected timepoints, 73,312 iterations and 2,587 equations, 87 %
+   of it in device evaluation. A SAR period takes about 115 timepoints. 15 of them fall in
+   the first 2 ns after its two clock edges, while only the clock source and the bridges
+   move, 54 in the next 3 ns, where the comparator and its clock buffer switch after the
+   falling edge and the DAC bits after the rising one, and 46 in the rest of the period.
