@@ -563,9 +563,11 @@ Run time of the model chain and the whole-macro bench
      mV after all 10, 499.457 mV after the last 5, 499.269 mV after the last 3, and 499.189 mV
      after the first 2, while the remainder after 6 periods grew from 7.5 uV to 13.5 uV. With
      reltol 5e-4 it took 82 s against 119 s, and the remainder changed sign (-8.9 uV).
-   * The logic's clock as a digital source (XSPICE d_source) in place of the pulse source and
-     its bridge, to drop the clock's breakpoints: the co-simulation then received events
-     behind its own time ('time reversal ... in Icarus Shim VPI').
+   * The logic's clock as a digital source (XSPICE d_source, or d_osc gated after the ramp) in
+     place of the pulse source and its bridge, to drop the clock's breakpoints: in both the
+     co-simulation received events behind its own time ('time reversal ... in Icarus Shim
+     VPI') within the first microseconds. ngspice hands such events to the logic before it
+     solves the timepoint, which can then be rejected.
 
    The whole-macro bench at typical (input_set=1, ngspice rusage) took 468 s of CPU for
    14,049 accepted and 3,933 rejected timepoints, 73,312 iterations and 2,587 equations, 87 %
