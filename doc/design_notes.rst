@@ -510,8 +510,8 @@ Near-balance stop traced to the simulator
    * The truncation error test weighs each device's charge against its own total charge, so a
      latch imbalance of a few millivolts passes unseen. In a run of the comparator alone the
      step was 4.6 ns and then 7.3 ns while the latch nodes went from 0.4 mV to 13 mV apart, and
-     in the traced run the latch nodes were 122 mV apart, having doubled in the last 1.9 ns,
-     when ngspice tried a step of 3.75 ns. Newton diverges on such a step across several
+     in the traced run the latch nodes were 122 mV apart, having more than doubled in the last
+     1.9 ns, when ngspice tried a step of 3.75 ns. Newton diverges on such a step across several
      regeneration time constants.
 
    Further attempts on the comparator alone, none kept: a largest step of 1 ns (one of three
@@ -532,9 +532,9 @@ Near-balance stop traced to the simulator
 Run time of the model chain and the whole-macro bench
    The run folders of the clean-clone CI run of 474cd2a hold about 180 bench-minutes. The model
    chain took 113 of them (model 72 over 12 runs, agreement 23 over 3, trim 17.5 over 9), the
-   whole-macro bench 28 and the settling row 11.5. A model run at typical by itself took 247 s,
-   215 s of it in the characterisation: settling 107 s, mdac_offset 34 s, subadc_thresholds
-   17 s, sardac_caps 16 s and tracking 10 s.
+   whole-macro bench 28 and the settling row 11.5. A model run at typical, beside one other
+   run, took 247 s, 211 s of it in the characterisation: settling 107 s, mdac_offset 34 s,
+   subadc_thresholds 17 s, sardac_caps 16 s and tracking 10 s.
 
    Three savings were kept. They are given as user CPU time of the deck at typical, run by hand
    two at a time on the same netlist.
