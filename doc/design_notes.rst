@@ -549,8 +549,9 @@ Run time of the model chain and the whole-macro bench
      14.9 s to 6.3 s, and track_tau went from 1.15276 ns to 1.15246 ns. With 1 ns it moved by
      0.9 %.
    * The model bench runs the trim and the 2^17-conversion density sine at the part's own
-     Delta only without mismatch, because dnl_stretch reads no sample. That saves about 23 s
-     in each of its nine sample runs.
+     Delta only without mismatch, because dnl_stretch reads no sample. Samples 1 and 2 at
+     typical took 221 s and 241 s against 259 s and 256 s, two runs at a time, with every
+     figure that a row reads unchanged.
 
    The model bench at typical gave 59.337 dB and 59.294 dB of SNDR (59.337 dB and 59.300 dB
    before), a trim error of 0.00065 % and 0.00083 % (0.00048 % and 0.00083 %), the same DNL
