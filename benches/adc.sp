@@ -103,6 +103,7 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .save v(xadc.resp) v(xadc.resn) v(trke) v(dvalid) v(test_out) i(vvdda) v(vrefp) v(vrefn)
 + v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0)
+.save i(vvrefp) i(vvrefn) i(vvcm) i(vvinp) i(vvinn)
 
 .csparam half={vddd/2}
 .csparam trst={trst}
@@ -119,6 +120,8 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .csparam vin5={vin5}
 .csparam vin6={vin6}
 .csparam vin7={vin7}
+.csparam tclk={tclk}
+.csparam tframe={tframe}
 
 .control
 tran 1n $&tstop 0 20n uic
@@ -194,6 +197,36 @@ let vref = 1e30
 meas tran vref avg vref_pins from=$&tfirst to=$&tlast > /dev/null
 if vref < 1e29
   echo "vref_v = $&vref"
+end
+
+* loads, each source's own current: the pins' means over whole conversions, and each input's
+* net charge and charge moved while it is held for one conversion. The first conversion's
+* window starts in reset, so it is left out.
+foreach pin vrefp vrefn vcm
+  let mean = 1e30
+  meas tran mean avg i(v$pin) from=$&tfirst to=$&tlast > /dev/null
+  if mean < 1e29
+    echo "load $pin $&mean"
+  end
+end
+let moved_p = abs(i(vvinp))
+let moved_n = abs(i(vvinn))
+let k = 1
+while k < conversions
+  let window_start = tfirst + k * tframe - 13 * tclk
+  let window_end = window_start + tframe
+  let net_p = 1e30
+  let net_n = 1e30
+  let gross_p = 1e30
+  let gross_n = 1e30
+  meas tran net_p integ i(vvinp) from=$&window_start to=$&window_end > /dev/null
+  meas tran net_n integ i(vvinn) from=$&window_start to=$&window_end > /dev/null
+  meas tran gross_p integ moved_p from=$&window_start to=$&window_end > /dev/null
+  meas tran gross_n integ moved_n from=$&window_start to=$&window_end > /dev/null
+  if (net_p < 1e29) & (net_n < 1e29) & (gross_p < 1e29) & (gross_n < 1e29)
+    echo "input_charge $&k $&net_p $&net_n $&gross_p $&gross_n"
+  end
+  let k = k + 1
 end
 .endc
 
