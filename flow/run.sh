@@ -37,7 +37,8 @@ logs=$(flow_variable LOG_DIR)
 rules=$(flow_variable RCX_RULES)
 slow_lib=$(flow_variable SLOW_LIB_FILES)
 fast_lib=$(flow_variable FAST_LIB_FILES)
-for file in "$results/6_final.odb" "$reports/5_route_drc.rpt" "$logs/5_2_route.log" "$rules" "$slow_lib" "$fast_lib"; do
+typical_lib=$(flow_variable TYP_LIB_FILES)
+for file in "$results/6_final.odb" "$reports/5_route_drc.rpt" "$logs/5_2_route.log" "$rules" "$slow_lib" "$fast_lib" "$typical_lib"; do
     [ -f "$file" ] || fail "$file is missing"
 done
 
@@ -80,6 +81,20 @@ for corner in slow fast; do
     echo "$corner corner: setup $setup ns, hold $hold ns" >&2
 done
 
+# power of the routed logic at the typical corner and the clock of the constraints (4 MHz)
+log=$work/power_typical.log
+if ! RESULTS=$results LIBERTY=$typical_lib RCX_RULES=$rules SDC=$root/flow/constraint.sdc \
+    openroad -exit -no_splash -threads 1 "$root/flow/power.tcl" > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    fail "the power report stopped; its log is $log"
+fi
+activity=$(figure input_activity "$log")
+power=$(figure power_uw "$log")
+leakage=$(figure leakage_uw "$log")
+echo "power at typical: $power uW with input activity $activity, leakage $leakage uW" >&2
+
 echo "violations = $((drc + unrouted))"
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
+echo "logic_power_uw = $power"
+echo "logic_input_activity = $activity"
