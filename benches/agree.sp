@@ -24,16 +24,15 @@ rinn inn0 vinn 1k
 * inputs, each converted in mode a and then in mode b
 .param vin0=-0.45 vin1=-0.30 vin2=-0.20 vin3=-0.05 vin4=0.05 vin5=0.20 vin6=0.30 vin7=0.45
 
-* Ten periods of reset toggling after the ramp, then frames from t0 timed as the logic times
-* them, except that sampling lasts 2.5 periods in place of 8.5 to keep the run short; the input
-* settles through 1 kohm in a few ns. Conversion k samples in frame k and amplifies in frame
-* k + 1. Every phase is the sum of a reset source and a frame source.
+* Ten periods of reset toggling after the ramp, then frames of 16 periods from t0 timed as the
+* logic times them. Conversion k samples in frame k and amplifies in frame k + 1. Every phase is
+* the sum of a reset source and a frame source.
 .param t0 = {12*tp}
-.param tf = {10*tp}
+.param tf = {16*tp}
 vphi1r phi1r 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 10)
-vphi1 phi1 phi1r pulse(0 {vdd} {t0+7.5*tp} 1n 1n {2.5*tp-1n} {tf} 16)
+vphi1 phi1 phi1r pulse(0 {vdd} {t0+7.5*tp} 1n 1n {8.5*tp-1n} {tf} 16)
 vphi1er phi1er 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 10)
-vphi1e phi1e phi1er pulse(0 {vdd} {t0+7.5*tp} 1n 1n {2*tp-1n} {tf} 16)
+vphi1e phi1e phi1er pulse(0 {vdd} {t0+7.5*tp} 1n 1n {8*tp-1n} {tf} 16)
 vphi2r phi2r 0 pulse(0 {vdd} {2.55*tp} 1n 1n {0.4*tp-1n} {tp} 10)
 vphi2 phi2 phi2r pulse(0 {vdd} {t0+tf+0.5*tp} 1n 1n {6.5*tp-1n} {tf} 16)
 vtrk trk 0 pulse(0 {vdd} {t0+tf+0.5*tp} 1n 1n {6.5*tp-1n} {tf} 16)
