@@ -120,7 +120,7 @@ def agree_bench(header, netlist, folder):
     # The inputs are dc, so the input network's tracking error plays no part, and the settling
     # remainder (about 2e-5 of the step, under 10 uV here) is far below the agreement sought.
     parameter_file = characterise.characterise(header, netlist, folder / "char",
-                                               characterise.SKIPPABLE)
+                                               ("settling", "tracking"))
 
     model = {}
     for mode_b in (False, True):

@@ -47,6 +47,7 @@ STEPS = (
         ("rsample1", "rfinal1", "rsample2", "rfinal2"),
         MDAC_CELLS + ("sardac",),
     ),
+    Step("sampling", "benches/char/sampling.sp", ("sampling_slope",), MDAC_CELLS),
     Step("mdac_offset", "benches/mdac_offset.sp", ("offset_a_mv", "offset_b_mv"), MDAC_CELLS),
     Step("sarcomp_offset", "benches/sarcomp_offset.sp", ("trip_mv",), ("sarcomp",)),
     Step(
@@ -67,8 +68,8 @@ STEPS = (
     Step("tracking", "benches/char/tracking.sp", ("track_tau",), MDAC_CELLS),
 )
 
-# equal in both cfcs modes at dc, so the trim needs neither
-SKIPPABLE = ("settling", "tracking")
+# equal in both cfcs modes at dc, so the trim needs none of them
+SKIPPABLE = ("settling", "tracking", "sampling")
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 _CELL_INCLUDE = re.compile(r"^\s*\.include\s+\S*spice/\w+\.spice\s*$", re.IGNORECASE)
@@ -216,6 +217,7 @@ def parameters(results, temp_k):
         values[f"ota_vid_{k}"] = vid[k]
 
     values["settle_fraction"] = settle_fraction(results["settling"]) if "settling" in results else 0.0
+    values["sampling_slope"] = results["sampling"]["sampling_slope"] if "sampling" in results else 0.0
     values["mdac_offset_a"] = 2 * results["mdac_offset"]["offset_a_mv"] * 1e-3
     values["mdac_offset_b"] = 2 * results["mdac_offset"]["offset_b_mv"] * 1e-3
     values["sar_offset"] = results["sarcomp_offset"]["trip_mv"] * 1e-3
@@ -282,7 +284,7 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--skip", default="", help="comma-separated: settling, tracking")
+    parser.add_argument("--skip", default="", help="comma-separated: settling, tracking, sampling")
     arguments = parser.parse_args(argv)
     if not (arguments.header and arguments.netlist and arguments.out):
         parser.error("needs --header, --netlist and --out, or the SIGNOFF_ variables")

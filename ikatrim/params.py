@@ -12,6 +12,7 @@ SCALARS = (
     "cpp",
     "cpn",
     "settle_fraction",
+    "sampling_slope",
     "mdac_offset_a",
     "mdac_offset_b",
     "sar_offset",
@@ -148,6 +149,7 @@ def ordered_names(values):
         names += [f"ota_vod_{k}", f"ota_vid_{k}"]
     names += [
         "settle_fraction",
+        "sampling_slope",
         "mdac_offset_a",
         "mdac_offset_b",
         "sar_offset",

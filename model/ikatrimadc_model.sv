@@ -45,6 +45,7 @@ module ikatrimadc_model (
     real ota_vid [0:MAX_POINTS-1];
     int  ota_points;
     real settle_fraction;
+    real sampling_slope;
     real mdac_offset_a, mdac_offset_b;
     real sar_offset;
     real subadc_high, subadc_low;
@@ -78,7 +79,7 @@ module ikatrimadc_model (
     // reader
     // Icarus has no associative arrays and no string getc, so names are looked up in a table
     // and each line is walked byte by byte.
-    localparam int SCALARS = 21;
+    localparam int SCALARS = 22;
     int seen_scalar [0:SCALARS-1];
     int seen_vod [0:MAX_POINTS-1];
     int seen_vid [0:MAX_POINTS-1];
@@ -193,7 +194,8 @@ module ikatrimadc_model (
             17: return "ota_noise";
             18: return "comp_noise";
             19: return "sar_dummy_n";
-            default: return "track_tau";
+            20: return "track_tau";
+            default: return "sampling_slope";
         endcase
     endfunction
 
@@ -219,7 +221,8 @@ module ikatrimadc_model (
             17: ota_noise = value;
             18: comp_noise = value;
             19: sar_dummy_n = value;
-            default: track_tau = value;
+            20: track_tau = value;
+            default: sampling_slope = value;
         endcase
     endtask
 
@@ -427,13 +430,15 @@ module ikatrimadc_model (
 
     // mdac amplify
     // Each summing node's charge gives its output as k + g e, with e the node's excursion from
-    // vcmi and g = (cf + cr + cp) / cf. The output common mode sits at vcm and the ota's static
-    // transfer closes the loop on the differential input.
+    // vcmi and g = (cf + cr + cp) / cf. The reset switches leave a charge that grows with the
+    // sampled input, which moves e at the sampling instant by sampling_slope times the input
+    // difference, split between the sides. The output common mode sits at vcm and the ota's
+    // static transfer closes the loop on the differential input.
     always @(posedge phi2) begin
         real feedback_p, feedback_n, reference_cap_p, reference_cap_n;
         real reference_p, reference_n;
         real k_p, k_n, g_p, g_n;
-        real vod, vid, common, next, zero_input;
+        real vod, vid, common, next, zero_input, left;
         int i;
 
         // record of the conversion that has just ended: its word is final and its D and
@@ -461,6 +466,9 @@ module ikatrimadc_model (
         k_n = ((feedback_n + reference_cap_n) * sampled_n - reference_cap_n * reference_n) / feedback_n;
         g_p = (feedback_p + reference_cap_p + cpp) / feedback_p;
         g_n = (feedback_n + reference_cap_n + cpn) / feedback_n;
+        left = 0.5 * sampling_slope * (sampled_p - sampled_n);
+        k_p -= g_p * left;
+        k_n += g_n * left;
 
         // closed loop by fixed-point steps, which contract by about g / gain
         zero_input = ota_input(0.0);

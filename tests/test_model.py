@@ -89,6 +89,17 @@ def test_settling_remainder_is_a_fraction_of_the_step(binary, tmp_path):
         assert record.residue == pytest.approx(0.99 * ideal_residue(vin, record.d), rel=1e-4)
 
 
+@pytest.mark.parametrize("slope", [1e-3, -1e-3])
+@pytest.mark.parametrize("mode_b", [False, True])
+def test_sampling_charge_grows_with_the_input(binary, tmp_path, slope, mode_b):
+    # equal capacitors and no parasitic give g = 2, so the residue moves by -2 slope VIN
+    path = variant(tmp_path, "sampling", sampling_slope=slope)
+    records = last_records(model_run.dc_records(path, tmp_path / "s.txt", INPUTS, mode_b=mode_b))
+    for vin, record in zip(INPUTS, records):
+        expected = ideal_residue(vin, record.d) - 2 * slope * vin
+        assert record.residue == pytest.approx(expected, abs=2e-6)
+
+
 @pytest.mark.parametrize("top, shift", [(0.0, -20.48), (512e-15, -40.96)])
 def test_top_plate_attenuation_scales_the_comparator_offset(binary, tmp_path, top, shift):
     # 10 mV at the comparator moves S by 10 mV / (k VREF / 256), and k is 1 or 0.5 here

@@ -78,6 +78,7 @@ def known_results():
         "ota_noise": {"residue_noise_v": 3.2e-4},
         "comp_noise": {"vn_mv": 0.2},
         "tracking": {"track_tau": 1.2e-9},
+        "sampling": {"sampling_slope": -2.5e-4},
     }
 
 
@@ -103,15 +104,18 @@ def test_parameters_in_si_units():
     assert values["ota_noise"] == pytest.approx(3.2e-4)
     assert values["comp_noise"] == pytest.approx(2e-4)
     assert values["track_tau"] == pytest.approx(1.2e-9)
+    assert values["sampling_slope"] == pytest.approx(-2.5e-4)
 
 
 def test_skipped_steps_leave_zero():
     results = known_results()
     del results["settling"]
     del results["tracking"]
+    del results["sampling"]
     values = characterise.parameters(results, 300.0)
     assert values["settle_fraction"] == 0.0
     assert values["track_tau"] == 0.0
+    assert values["sampling_slope"] == 0.0
 
 
 def test_transfer_must_ascend():
