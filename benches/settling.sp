@@ -23,16 +23,19 @@ rinn inn0 vinn 1k
 
 * after the ramp, 20 periods of reset toggling as in the logic, then four conversions: mode a with
 * a positive and a negative full-scale residue, then mode b with both. each samples for 8.5 periods
-* and amplifies for 16. the sar holds the opposite full-scale word (all zeros before a positive
-* residue) until trk rises. every phase is the sum of a reset source and a conversion source
+* and amplifies for 16, and the last amplifies for 41 to show any tail past the first 10. the sar
+* holds the opposite full-scale word (all zeros before a positive residue) until trk rises. every
+* phase is the sum of a reset source, a conversion source and, for the last, a hold source
 .param tconv = {25.5*tp}
 vphi1r phi1r 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 20)
 vphi1 phi1 phi1r pulse(0 {vdd} {22*tp} 1n 1n {8.5*tp-1n} {tconv} 4)
 vphi1er phi1er 0 pulse(0 {vdd} {2.05*tp} 1n 1n {0.4*tp-1n} {tp} 20)
 vphi1e phi1e phi1er pulse(0 {vdd} {22*tp} 1n 1n {8*tp-1n} {tconv} 4)
 vphi2r phi2r 0 pulse(0 {vdd} {2.55*tp} 1n 1n {0.4*tp-1n} {tp} 20)
-vphi2 phi2 phi2r pulse(0 {vdd} {31*tp} 1n 1n {16*tp-1n} {tconv} 4)
-vtrk trk 0 pulse(0 {vdd} {31*tp} 1n 1n {16*tp-1n} {tconv} 4)
+vphi2 phi2c phi2r pulse(0 {vdd} {31*tp} 1n 1n {16*tp-1n} {tconv} 4)
+vphi2h phi2 phi2c pulse(0 {vdd} {123.5*tp} 1n 1n {25*tp-1n} {50*tp} 1)
+vtrkc trkc 0 pulse(0 {vdd} {31*tp} 1n 1n {16*tp-1n} {tconv} 4)
+vtrk trk trkc pulse(0 {vdd} {123.5*tp} 1n 1n {25*tp-1n} {50*tp} 1)
 vtrke trke 0 pulse(0 {vdd} {31*tp} 1n 1n {6*tp-1n} {tconv} 4)
 vinp inp0 0 pwl(0 {vcm} {2*tp} {vcm} {2*tp+1n} {vcm+0.25}
 + {47.25*tp} {vcm+0.25} {47.25*tp+1n} {vcm-0.25} {72.75*tp} {vcm-0.25} {72.75*tp+1n} {vcm+0.25}
@@ -59,7 +62,7 @@ bcm cm 0 v = (v(resp) + v(resn)) / 2
 * the 1 Tohm node shunts carry the run through ff at -40 C and 1.32 V, where it stopped on
 * 'timestep too small' at vbn
 .option method=gear reltol=1e-4 rshunt=1e12
-.csparam tstop={123.5/fclk}
+.csparam tstop={148.5/fclk}
 .csparam period={1/fclk}
 .control
 set num_threads=1
@@ -106,6 +109,14 @@ foreach start 37 62.5 88 113.5
     let cmhigh = cmsample$n
   end
 end
+
+* the last step 40 periods into its hold, beside its value at 10
+let thold = 147.5 * period - 2n
+meas tran rhold find v(res) at = $&thold
+let residue_10 = 1000 * rfinal4
+let residue_40 = 1000 * rhold
+echo "residue_10_mv = $&residue_10"
+echo "residue_40_mv = $&residue_40"
 echo "error_mv = $&worst"
 echo "overshoot_mv = $&overshoot"
 echo "output_cm_low_v = $&cmlow"

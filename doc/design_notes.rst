@@ -489,3 +489,29 @@ Flow bench on two threads beside the whole-macro bench
    then took 6 min 17 s by itself with the same figures (0 violations, 0.743 ns and 0.218 ns of
    slack). In the clean-clone CI run of 68d55b5 that followed, the whole-macro bench took 9 min
    15 s, 8 min 56 s and 8 min 3 s and the flow 5 min 29 s.
+
+Residue short of the capacitor ratio at fast_hot
+   On the extracted core at fast_hot the residue fell about 0.6 mV short at full scale, and the
+   model carried a third of it (model_agreement 0.407 mV). Copies of the settling deck with a
+   hold of 48 periods (vin = +0.5 V in mode A, then -0.5 V in mode B, so that the capacitor
+   ratio drops out) gave 499.365 mV and -499.524 mV after 6 periods. The residue crept by about
+   +1 uV a period in both steps (0.04 mV over 40 periods), so there is no slow tail. The OTA's
+   input in the circuit (99.7 uV and -92.5 uV) is within 7 uV of the open-loop transfer and
+   accounts for 0.23 mV and 0.21 mV, and the open-loop transfer moved by at most 6 uV at 0.5 V
+   over output common modes of 0.52 V to 0.60 V and input common modes 40 mV either side of
+   VCMI. The shortfall left was 0.46 mV and 0.23 mV at 27 C with the ff devices, so leakage is
+   not the cause, and 0.37 mV in both steps on the schematic, so neither is the extraction.
+
+   Cause. When phi1e falls the summing nodes float while the bottom plates still track the
+   input, and the charge that the reset switches leave there grows with the input. A quarter
+   period after the fall the summing-node difference was +143 uV and -145 uV on the schematic,
+   which is 0.33 mV of residue at a gain of (C1 + C2 + Cp) / C2 = 2.3. A deck of the mdac at
+   that instant (benches/char/sampling.sp) reads +114.1, +17.5 and -80.8 uV at +0.5, 0 and
+   -0.5 V of input on the extracted core at fast_hot, and +108.3, +0.1 and -108.9 uV on the
+   schematic at typical. With the 1 kohm input resistors removed the schematic read -58.2 and
+   +57.5 uV, so the split of the switches' charge depends on the impedance behind the bottom
+   plates, which changes with the input through the input switches. It belongs to the sampling
+   network and its source, so the model carries it: the characterisation reads the slope
+   (sampling_slope, 1.95e-4 at fast_hot) and the model moves each summing node's start by it.
+   The agreement deck also sampled for 2.5 periods, and now samples for 8.5 as the macro does.
+   model_agreement at fast_hot went to 0.164 mV.

@@ -13,7 +13,7 @@ and tests, not a characterisation.
 |---|---|---|
 | input network | every input change | first-order tracking with track_tau, exact for a stepped input |
 | mdac sampling | fall of phi1e | tracked inputs plus kT/C on C1 + C2 of each side |
-| mdac amplify | rise of phi2 | charge of each summing node with C1, C2 and its parasitic, CFCS mode from modeb, D from dp and dn; the ota's static transfer (offset removed) closes the loop with the output common mode at vcm; then the mode's offset and the settling remainder |
+| mdac amplify | rise of phi2 | charge of each summing node with C1, C2 and its parasitic, CFCS mode from modeb, D from dp and dn, and the charge that the reset switches leave in proportion to the sampled input (sampling_slope); the ota's static transfer (offset removed) closes the loop with the output common mode at vcm; then the mode's offset and the settling remainder |
 | sar sampling | fall of trke | ota noise on the residue, top-plate charges of the tracking banks and the parasitic, kT/C of each whole top plate |
 | sar comparator | rise of sarclk | charge redistribution from the bank capacitances and the top-plate parasitic, comparator noise, trip point sar_offset |
 | sub-adc | rise of subclk | cmph and cmpl against subadc_high and subadc_low |
