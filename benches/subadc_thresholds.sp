@@ -38,9 +38,7 @@ xloadl cmpl vssa cparasitic c=5f
 
 * Without gear and the tighter reltol, a decision near the threshold follows the time step (the
 * sub-adc threshold moved by up to 8 mV between steps of 1 ns and 5 ns). Without the 1 Tohm node
-* shunts a strobe close to the trip point can stop on 'timestep too small'. Even with them, the
-* last bisection step of cmpl, 0.4 mV from its trip point, stopped that way at fast_hot in
-* mismatch sample 8, so every transient keeps its steps within 1 ns.
+* shunts a strobe close to the trip point can stop on 'timestep too small'.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
@@ -56,12 +54,12 @@ foreach side h l
   set hi = "$&bound"
   alterparam vin = $lo
   reset
-  tran 2n $&tstop 0 1n
+  tran 2n $&tstop
   meas tran out_lo find v(cmp$side) at = $&tread
   set out_lo = "$&out_lo"
   alterparam vin = $hi
   reset
-  tran 2n $&tstop 0 1n
+  tran 2n $&tstop
   meas tran out_hi find v(cmp$side) at = $&tread
   if $out_lo > supply/2 or out_hi < supply/2
     echo "error: cmp$side has no threshold within 100 mV of its ideal one"
@@ -72,7 +70,7 @@ foreach side h l
     set x = "$&mid"
     alterparam vin = $x
     reset
-    tran 2n $&tstop 0 1n
+    tran 2n $&tstop
     meas tran out find v(cmp$side) at = $&tread
     if out > supply/2
       set hi = $x

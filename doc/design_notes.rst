@@ -515,3 +515,17 @@ Residue short of the capacitor ratio at fast_hot
    (sampling_slope, 1.95e-4 at fast_hot) and the model moves each summing node's start by it.
    The agreement deck also sampled for 2.5 periods, and now samples for 8.5 as the macro does.
    model_agreement at fast_hot went to 0.164 mV.
+
+Sub-ADC threshold deck stopped at fast_hot in mismatch sample 8 (open)
+   With eight samples at every corner the threshold deck stopped at fast_hot in sample 8 on
+   'timestep too small' 6 ns after the strobe, in the last bisection step of cmpl, 0.4 mV from
+   its trip point. The other steps of that run and the other 15 runs at slow_cold and fast_hot
+   gave thresholds within -21.3 mV to +21.7 mV of +-VREF/4, and mean +- 3 sigma within -38.8 mV
+   to +35.3 mV (-31.4 mV to +30.7 mV at fast_hot, with sample 8's last step taken from the run
+   below), against the +-60 mV rows. The same deck with every step within 1 ns converted that
+   run with the same thresholds, but then stopped in the same way in typical sample 7,
+   slow_cold sample 8 and fast_hot samples 3 and 8, so the stop moves with the time steps and
+   that setting was not kept. It is the divergence of Newton's iteration in a latch that
+   regenerates from near balance, described under "Whole-macro run stopped in a near-balance
+   decision". The rows subadc_threshold_high_mismatch_corners and
+   subadc_threshold_low_mismatch_corners stand in signoff/pending until it is mended.
