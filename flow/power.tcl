@@ -6,11 +6,16 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 set_propagated_clock [all_clocks]
 
-# Every data input toggles on a tenth of the clock cycles. The clock pin toggles twice a cycle
-# and OpenSTA carries the activity through the cells.
-set activity 0.1
-set_power_activity -input -activity $activity
-puts "input_activity = $activity"
+# Activity in transitions a clock period, as in conversion: the trim word, the modes and reset
+# are held, the sar comparator decides in 9 periods of 16 and the sub-adc once a conversion, each
+# decision changing with a chance of one half. OpenSTA carries it through the cells from there.
+set held [get_ports {rst_n trim_mode mode_b delta_trim[*]}]
+set_power_activity -input -activity 0
+set_power_activity -input_ports $held -activity 0
+set_power_activity -input_ports [get_ports cmpo] -activity 0.28
+set_power_activity -input_ports [get_ports {cmph cmpl}] -activity 0.03
+puts "activity: clock 4 MHz, cmpo 0.28 and cmph, cmpl 0.03 transitions a period, settings held"
+puts "cmpo_activity = 0.28"
 
 sta::with_output_to_variable report { report_power }
 puts $report

@@ -88,13 +88,13 @@ if ! RESULTS=$results LIBERTY=$typical_lib RCX_RULES=$rules SDC=$root/flow/const
     tail -n 20 "$log" >&2
     fail "the power report stopped; its log is $log"
 fi
-activity=$(figure input_activity "$log")
+activity=$(figure cmpo_activity "$log")
 power=$(figure power_uw "$log")
 leakage=$(figure leakage_uw "$log")
-echo "power at typical: $power uW with input activity $activity, leakage $leakage uW" >&2
+echo "power at typical: $power uW, leakage $leakage uW; $(grep "^activity:" "$log")" >&2
 
 echo "violations = $((drc + unrouted))"
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
 echo "logic_power_uw = $power"
-echo "logic_input_activity = $activity"
+echo "logic_cmpo_activity = $activity"
