@@ -35,5 +35,10 @@ def main():
         mdac_cell = mdac.draw(layout, ota_cell, cmfb_cell)
         write(layout, mdac_cell, "mdac")
 
+    if os.path.exists(os.path.join(HERE, "sardac.py")):
+        import sardac
+        sardac_cell = sardac.draw(layout)
+        write(layout, sardac_cell, "sardac")
+
 
 main()
