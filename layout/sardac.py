@@ -183,6 +183,9 @@ class Sardac:
         nets = {k: k + s for k in ("gp", "gn", "gpb", "gnb", "dac", "nandmid", "nandlow",
                                        "normid", "norlow")}
 
+        # break-before-make: the vrefp side waits for the vrefn switch to open, and back
+        nets["wait_p"], nets["wait_n"] = nets["gnb"], nets["gpb"]
+
         nmos = Row(self.cell, "nmos", y, tracks=TRACKS)
         self.tracking(nmos, self.t, wn / fn, fn, bot_p, source_p, "ton", "top", False)
         nmos.group(self.ref_x, ref_n, 0.13, [bot_p, "vrefn"], [nets["gn"]], ["top"])
@@ -205,23 +208,25 @@ class Sardac:
         implant(pmos)
 
         # local gate lines: one spine at each gate run, joined over the gap between the rows
-        inv_gp = gate_x(self.inv_x, 0.13, 0)
-        inv_gn = gate_x(self.inv_x + 1.31, 0.13, 0)
-        local = {
-            nets["gp"]: [inv_gp, gate_x(self.ref_x + 0.6, 0.13, 0)],
-            nets["gn"]: [inv_gn, gate_x(self.ref_x, 0.13, 0)],
-            nets["gpb"]: [gate_x(self.nor_x, 0.13, 2)],
-            nets["gnb"]: [gate_x(self.nand_x, 0.13, 2)],
-        }
+        local = {}
+        for net, x in ((nets["gp"], gate_x(self.inv_x, 0.13, 0)),
+                       (nets["gp"], gate_x(self.ref_x + 0.6, 0.13, 0)),
+                       (nets["gn"], gate_x(self.inv_x + 1.31, 0.13, 0)),
+                       (nets["gn"], gate_x(self.ref_x, 0.13, 0)),
+                       (nets["wait_p"], gate_x(self.nand_x, 0.13, 2)),
+                       (nets["wait_n"], gate_x(self.nor_x, 0.13, 2)),
+                       (n_gate, gate_x(self.refn_x, 0.13, 0))):
+            self.add_spine(net, x, local)
         if bit != 0:
-            local[nets["gpb"]].append(gate_x(self.refn_x + 0.6, 0.13, 0))
-            local[nets["gnb"]].append(gate_x(self.refn_x, 0.13, 0))
-        else:
-            local["refoff"] = [gate_x(self.nor_x, 0.13, 0), gate_x(self.refn_x, 0.13, 0)]
+            self.add_spine(nets["gpb"], gate_x(self.refn_x + 0.6, 0.13, 0), local)
         self.slices.append(([nmos, pmos], self.slice_spines(local)))
 
         low = snap(y + nmos.wmax + 0.38 + 0.6)
-        joined = [(net, xs) for net, xs in sorted(local.items()) if len(xs) > 1]
+        joined = []
+        for net, xs in sorted(local.items()):
+            xs = sorted(set(xs + self.spines.get(net, [])))
+            if len(xs) > 1:
+                joined.append((net, xs))
         for k, (net, xs) in enumerate(joined):
             self.jumpers.append((net, xs, snap(low + JUMP * k)))
         return snap(y_p + pmos.wmax + 3.25)
@@ -241,8 +246,8 @@ class Sardac:
         else:
             nand = [rail, nets["gp"], rail, nets["gp"]]
             nor = [rail, nets["normid"], nets["norlow"], nets["gn"]]
-        row.group(self.nand_x, w_nand, 0.13, nand, ["refon", nets["dac"], nets["gnb"]], sides)
-        row.group(self.nor_x, w_nor, 0.13, nor, ["refoff", nets["dac"], nets["gpb"]], sides)
+        row.group(self.nand_x, w_nand, 0.13, nand, ["refon", nets["dac"], nets["wait_p"]], sides)
+        row.group(self.nor_x, w_nor, 0.13, nor, ["refoff", nets["dac"], nets["wait_n"]], sides)
         row.group(self.inv_x, w_inv, 0.13, [nets["gpb"], rail], [nets["gp"]], ["bottom"])
         row.group(self.inv_x + 1.31, w_inv, 0.13, [rail, nets["gnb"]], [nets["gn"]], ["bottom"])
 
