@@ -25,6 +25,10 @@ ROW_SLOT = 2
 # ring unit over which the top plate leaves the array on TopMetal1
 EXIT_COLUMN = 2
 
+# the ring stands this much further out than the array's pitch, so that the top plates'
+# TopMetal1 can reach over the outer units' surroundings as far as over the inner ones'
+RING_GAP = 1.0
+
 # switch sizes by bit: tracking nmos and pmos (total width, fingers), reference nmos and pmos
 TRACKING = {
     8: ((5, 2), (15, 2)),
@@ -327,10 +331,10 @@ class Sardac:
         bottom = "botp" if sign < 0 else "botn"
 
         def u(c):
-            return snap(ARRAY_U + c * PITCH)
+            return snap(ARRAY_U + c * PITCH + RING_GAP * ((c > 0) + (c == CELLS - 1)))
 
         def y(r):
-            return snap(y0 + r * PITCH)
+            return snap(y0 + r * PITCH + RING_GAP * ((r > 0) + (r == CELLS - 1)))
 
         def x(value):
             return snap(sign * value)
@@ -361,10 +365,26 @@ class Sardac:
                 kit.cut(cell, "Via3", lane, ty)
                 self.array_tracks.setdefault(net, []).append(ty)
 
-        # top plates joined on TopMetal1, and a strap out through the exit unit of the top ring row
-        rect("TopMetal1", u(1) - 0.06, y(1) - 0.06, u(16) + UNIT + 0.06, y(16) + UNIT + 0.06)
+        # vssa mesh on Metal5 around every plate, merging with the ring, so that each unit sees
+        # the same neighbours and its tracks are shielded where they cross the gaps
+        low, high = u(0) + UNIT + PLATE, u(17) - PLATE
+        bottom_edge, top_edge = y(0) + UNIT + PLATE, y(17) - PLATE
+        for c in range(1, 16):
+            rect("Metal5", u(c) + UNIT + PLATE + 0.21, bottom_edge, u(c + 1) - PLATE - 0.21, top_edge)
+        for r in range(1, 16):
+            rect("Metal5", low, y(r) + UNIT + PLATE + 0.21, high, y(r + 1) - PLATE - 0.21)
+        rect("Metal5", low, bottom_edge, u(1) - PLATE - 0.21, top_edge)
+        rect("Metal5", u(16) + UNIT + PLATE + 0.21, bottom_edge, high, top_edge)
+        rect("Metal5", low, bottom_edge, high, y(1) - PLATE - 0.21)
+        rect("Metal5", low, y(16) + UNIT + PLATE + 0.21, high, top_edge)
+
+        # top plates joined on TopMetal1, which reaches over the mesh beyond the outer units as
+        # it does between units, and a strap out through the exit unit of the top ring row
+        margin = PLATE + 0.7
+        sheet_top = y(16) + UNIT + margin
+        rect("TopMetal1", u(1) - margin, y(1) - margin, u(16) + UNIT + margin, sheet_top)
         strap = (u(EXIT_COLUMN) - 0.34, u(EXIT_COLUMN) + 1.49)
-        rect("TopMetal1", strap[0], y(16) + UNIT + 0.06, strap[1], self.top_y + 1.6)
+        rect("TopMetal1", strap[0], sheet_top, strap[1], self.top_y + 1.6)
         self.straps[top] = snap(sign * (strap[0] + strap[1]) / 2)
 
         # dummy ring: both plates on vssa, so that it loads neither the top plate nor a bit
