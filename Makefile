@@ -57,11 +57,11 @@ build/model/ikatrimadc_run: $(RTL) $(MODEL)
 	verilator --binary --timing --no-sched-zero-delay -j 2 \
 		--top-module ikatrimadc_run -Mdir build/model/obj -o ../ikatrimadc_run $^
 
-# ota, cmfb and mdac from the kit's pcells
+# ota, cmfb, mdac and sardac from the kit's pcells
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
-# picture of the drawn core for the documents
+# pictures of the drawn core and sar dac for the documents
 layout-png: layout
 	klayout -zz -r layout/png.py
 

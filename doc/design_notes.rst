@@ -489,3 +489,22 @@ Flow bench on two threads beside the whole-macro bench
    then took 6 min 17 s by itself with the same figures (0 violations, 0.743 ns and 0.218 ns of
    slack). In the clean-clone CI run of 68d55b5 that followed, the whole-macro bench took 9 min
    15 s, 8 min 56 s and 8 min 3 s and the flow 5 min 29 s.
+
+SAR DAC unit below the kit's least MIM area
+   The SAR DAC's units were the kit's narrowest cmim, 1.14 um square. Drawn from the PCell, every
+   one of them failed MIM.f of the kit's DRC deck, since 1.2996 um2 is under its least MIM area of
+   1.30 um2. Fix: the unit is 1.15 um square (1.3225 um2, 2.17 fF on the schematic), in the
+   schematic and the layout alike, which makes each array 1.8 % larger.
+
+Outer units of the drawn SAR DAC smaller than the inner ones
+   In the first drawn array the top plates' TopMetal1 ended over the outermost units, 1.64 um from
+   the dummy ring's own TopMetal1. The extraction gave bit 8, 44 of whose 128 units lie on the
+   array's edge, 320.3 fF against 323.2 fF for all lower bits and the dummy unit together, and
+   sar_dnl_model read 1.0 LSB at typical against 0.080 LSB on the schematic (`signoff sim
+   signoff/ikatrimadc.toml sar --corner typical`). Solving bits 7 and 8 for their edge and inner
+   units gave 2.44 fF and 2.53 fF. Cause: the TopMetal1 over an inner unit reaches over its bottom
+   plate's 0.6 um Metal5 margin on all four sides, and over an outer unit on three. Fix: a vssa
+   Metal5 mesh surrounds every plate at 0.21 um and merges with the ring, the ring stands 1 um
+   further out than the array's pitch, and the TopMetal1 reaches 0.7 um beyond the outer plates as
+   it does between units. The mesh also covers the bottom-plate tracks where they cross the gaps.
+   Bit 8 is then 308.30 fF against 308.60 fF for the rest and sar_dnl_model reads 0.234 LSB.

@@ -15,24 +15,25 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 # signoff labels a models configuration's values "schematic" whenever a leaf cell is one, so
 # the source of each figure is named here by its bench
 SOURCES = {
-    "adc": "extracted core, other cells schematic",
+    "adc": "extracted core and sardac, other cells schematic",
     "ota_gain": "extracted ota",
-    "settling": "extracted core, sardac schematic",
-    "stb": "extracted core",
+    "settling": "extracted core and sardac",
+    "stb": "extracted core and sardac",
     "startup": "schematic bias, extracted ota as load",
     "caps": "extracted core",
     "mdac_offset": "extracted core",
     "comp_noise": "schematic",
     "sarcomp_offset": "schematic",
     "subadc_thresholds": "schematic",
-    "sardac_bbm": "schematic",
-    "model": "model, parameters from the extracted core and schematic cells",
-    "trim": "model, parameters from the extracted core and schematic cells",
-    "sar": "model, sardac schematic, other parameters ideal",
-    "agree": "model against the extracted core",
+    "sardac_bbm": "extracted sardac",
+    "model": "model, parameters from the extracted core and sardac and schematic cells",
+    "trim": "model, parameters from the extracted core and sardac and schematic cells",
+    "sar": "model, extracted sardac, other parameters ideal",
+    "agree": "model against the extracted core and sardac",
     "logic": "RTL with the model",
     "flow": "routed logic",
     "mdac": "layout",
+    "sardac": "layout",
 }
 
 

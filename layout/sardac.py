@@ -154,6 +154,8 @@ class Sardac:
         self.add_spine("tonb", gate_x(self.t_right + 0.78, 0.4, 0))
         self.add_spine("refon", gate_x(self.nand_x, 0.13, 0))
         self.add_spine("refoff", gate_x(self.nor_x, 0.13, 0))
+        self.add_spine("trkebuf", -0.3)
+        self.add_spine("trkeb", 0.3)
         for i, bit in enumerate(BITS):
             self.add_spine("botp" + suffix(bit), snap(self.resp_x - LANE * (i + 1)))
             self.add_spine("botn" + suffix(bit), snap(self.resn_x + LANE * (i + 1)))
@@ -255,7 +257,7 @@ class Sardac:
         row.group(self.inv_x, w_inv, 0.13, [nets["gpb"], rail], [nets["gp"]], ["bottom"])
         row.group(self.inv_x + 1.31, w_inv, 0.13, [rail, nets["gnb"]], [nets["gn"]], ["bottom"])
 
-    # shared buffers, break-before-make generator and top-plate switches
+    # shared buffers and break-before-make generator
 
     def shared_slice(self, y):
         nmos = Row(self.cell, "nmos", y, tracks=8)
@@ -263,7 +265,8 @@ class Sardac:
         pmos = Row(self.cell, "pmos", pmos_y, tracks=8)
 
         # lanes that run through this slice stay clear of its gate spines
-        taken = [(net, x) for net in ("vcm", "vssa", "vdda", "trk", "trke", "refon", "refoff", "ton", "tonb")
+        taken = [(net, x) for net in ("vcm", "vssa", "vdda", "trk", "trke", "refon", "refoff", "ton", "tonb",
+                                      "trkeb", "trkebuf")
                  for x in self.spines[net]]
         placed = {}
         local = {}
@@ -271,8 +274,6 @@ class Sardac:
         for name, pair in SHARED:
             for attempt in range(200):
                 runs = self.runs(pair, x)
-                if name in TOP_SPINES:
-                    runs.append((TOP_SPINES[name], snap(x - 0.25)))
                 if not any((n1 != n2 or x1 != x2) and abs(x1 - x2) < 0.505
                            for n1, x1 in runs for n2, x2 in taken + runs):
                     break
@@ -290,8 +291,6 @@ class Sardac:
             placed[name] = x
             x = snap(end + 0.5)
 
-        self.top_x = {net: snap(placed[name] - 0.25) for name, net in TOP_SPINES.items()}
-
         self.shared_left = snap(self.t - 5.5)
         self.shared_right = x
         nmos.tie(self.shared_left, x)
@@ -307,8 +306,25 @@ class Sardac:
             xs = sorted(set(spines[net]))
             if len(xs) > 1:
                 self.jumpers.append((net, xs, snap(low + JUMP * k)))
-        self.top_y = snap(pmos.top() + 1.2)
         return snap(pmos.top() + 0.31)
+
+    # top-plate switches, mirrored about the axis so that both top plates see the same wiring
+
+    def top_slice(self, y):
+        nmos = Row(self.cell, "nmos", y, tracks=3)
+        nmos.group(-TOP_SPINE + 0.1, 2, 0.4, ["topp", "vcm"], ["trkebuf"], ["top"])
+        nmos.group(TOP_SPINE - 1.18, 2, 0.4, ["vcm", "topn"], ["trkebuf"], ["top"])
+        nmos.tie(-TOP_SPINE - 1.0, TOP_SPINE + 1.0)
+        pmos_y = snap(y + nmos.wmax + 3.56)
+        pmos = Row(self.cell, "pmos", pmos_y, tracks=3)
+        pmos.group(-TOP_SPINE + 0.1, 3, 0.4, ["topp", "vcm", "topp"], ["trkeb"] * 2, ["bottom"] * 2)
+        pmos.group(TOP_SPINE - 1.96, 3, 0.4, ["topn", "vcm", "topn"], ["trkeb"] * 2, ["bottom"] * 2)
+        tie_y = pmos.tie(-TOP_SPINE - 1.0, TOP_SPINE + 1.0)
+        box(self.cell, "NWell", -TOP_SPINE - 1.4, tie_y - 0.24, TOP_SPINE + 1.4, pmos.top() + 0.31)
+        implant(pmos)
+        self.top_x = {"topp": -TOP_SPINE, "topn": TOP_SPINE}
+        self.slices.append(([nmos, pmos], self.slice_spines({"topp": [-TOP_SPINE], "topn": [TOP_SPINE]})))
+        self.top_y = snap(pmos.top() + 1.2)
 
     def runs(self, pair, x):
         found = []
@@ -417,8 +433,8 @@ class Sardac:
         self.straps = {}
         self.ring_edge = {}
         self.top_y = 0
-        # the shared slice sets top_y, which the straps need, so it is drawn first
-        self.shared_slice(shared_y)
+        # the top slice sets top_y, which the straps need, so both are drawn first
+        self.top_slice(self.shared_slice(shared_y) + 2.2)
         array_top = snap(shared_y - 3.0)
         y0 = snap(array_top - (CELLS - 1) * PITCH - UNIT - PLATE - 0.6)
         for sign in (-1, 1):
@@ -496,9 +512,6 @@ SHARED = [
               (2, 0.13, ["trkeb", "vdda"], ["trke"], None))),
     ("trkeb", ((1, 0.13, ["trkebuf", "vssa"], ["trkeb"], None),
                (2, 0.13, ["trkebuf", "vdda"], ["trkeb"], None))),
-    ("topp_p", (None, (3, 0.4, ["topp", "vcm", "topp"], ["trkeb"] * 2, None))),
-    ("top_n", ((2, 0.4, ["topp", "vcm", "topn"], ["trkebuf"] * 2, None), None)),
-    ("topn_p", (None, (3, 0.4, ["topn", "vcm", "topn"], ["trkeb"] * 2, None))),
     ("trk", ((0.5, 0.13, ["trkb", "vssa"], ["trk"], None),
              (1, 0.13, ["trkb", "vdda"], ["trk"], None))),
     ("trkb", ((1, 0.13, ["trkbuf", "vssa"], ["trkb"], None),
@@ -525,8 +538,8 @@ SHARED = [
 ]
 
 
-# the top plates come down on spines just before these groups
-TOP_SPINES = {"top_n": "topp", "topn_p": "topn"}
+# the top plates come down on spines this far either side of the axis
+TOP_SPINE = 10.0
 
 
 def draw(layout):
