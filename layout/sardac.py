@@ -19,7 +19,7 @@ MIDDLE = [5, 4, 5, 3, 5, 4, 5, 2, 1, 5, 4, 5, 3, 5, 4, 5]
 
 # bottom-plate tracks on Metal4 under each row of plates, by slot from the plate's lower edge
 SLOT_PITCH = 0.42
-MIDDLE_SLOTS = {5: 0, 4: 1, 3: 2, 2: 3, 1: 4, 0: 4}
+MIDDLE_SLOTS = {5: 0, 4: 4, 3: 1, 2: 3, 1: 2, 0: 2}
 ROW_SLOT = 2
 
 # ring unit over which the top plate leaves the array on TopMetal1
@@ -27,7 +27,7 @@ EXIT_COLUMN = 2
 
 # the ring stands this much further out than the array's pitch, so that the top plates'
 # TopMetal1 can reach over the outer units' surroundings as far as over the inner ones'
-RING_GAP = 1.0
+RING_GAP = 1.5
 
 # switch sizes by bit: tracking nmos and pmos (total width, fingers), reference nmos and pmos
 TRACKING = {
@@ -363,7 +363,9 @@ class Sardac:
                 origin = u(c) if sign > 0 else -(u(c) + UNIT)
                 device(cell, "cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT}, snap(origin), y(r))
 
-        # bottom plates down to their row's tracks, each track out to its lane in the channel
+        # bottom plates down to their row's tracks on Metal3, which rise to Metal4 under the ring
+        # plate and run out to their lanes in the channel
+        turn = u(0) + 0.5
         for a in range(16):
             r = a + 1
             units = {}
@@ -373,30 +375,29 @@ class Sardac:
                 net = bottom + suffix(bit)
                 ty = snap(y(r) - PLATE + 0.1 + SLOT_PITCH * slot_of(a, bit))
                 for c in columns:
-                    kit.cut(cell, "Via4", x(u(c) + UNIT / 2), ty)
+                    cx = x(u(c) + UNIT / 2)
+                    kit.cut(cell, "Via3", cx, ty)
+                    box(cell, "Metal4", cx - 0.2, ty - 0.2, cx + 0.2, ty + 0.2)
+                    kit.cut(cell, "Via4", cx, ty)
+                rect("Metal3", turn - 0.15, ty - 0.1, u(max(columns)) + UNIT / 2 + 0.15, ty + 0.1)
+                kit.cut(cell, "Via3", x(turn), ty)
                 lane = self.spines[net][0]
-                outer = u(max(columns)) + UNIT / 2 + 0.15
-                box(cell, "Metal4", min(lane, x(outer)) - (0.15 if sign > 0 else 0),
-                    ty - 0.1, max(lane, x(outer)) + (0.15 if sign < 0 else 0), ty + 0.1)
+                box(cell, "Metal4", min(lane, x(turn)) - 0.15, ty - 0.1, max(lane, x(turn)) + 0.15, ty + 0.1)
                 kit.cut(cell, "Via3", lane, ty)
                 self.array_tracks.setdefault(net, []).append(ty)
 
-        # vssa mesh on Metal5 around every plate, merging with the ring, so that each unit sees
-        # the same neighbours and its tracks are shielded where they cross the gaps
-        low, high = u(0) + UNIT + PLATE, u(17) - PLATE
-        bottom_edge, top_edge = y(0) + UNIT + PLATE, y(17) - PLATE
-        for c in range(1, 16):
-            rect("Metal5", u(c) + UNIT + PLATE + 0.21, bottom_edge, u(c + 1) - PLATE - 0.21, top_edge)
-        for r in range(1, 16):
-            rect("Metal5", low, y(r) + UNIT + PLATE + 0.21, high, y(r + 1) - PLATE - 0.21)
-        rect("Metal5", low, bottom_edge, u(1) - PLATE - 0.21, top_edge)
-        rect("Metal5", u(16) + UNIT + PLATE + 0.21, bottom_edge, high, top_edge)
-        rect("Metal5", low, bottom_edge, high, y(1) - PLATE - 0.21)
-        rect("Metal5", low, y(16) + UNIT + PLATE + 0.21, high, top_edge)
+        # vssa strips on Metal4 in every gap between columns, over the tracks where they cross it,
+        # ending under the ring's plates
+        ends = (y(0) + 0.2, y(17) + UNIT - 0.2)
+        for c in range(0, 17):
+            near = u(c + 1) - PLATE - 0.64 if c == 0 else u(c) + UNIT + PLATE + 0.21
+            rect("Metal4", near, ends[0] - 0.3, near + 0.43, ends[1] + 0.3)
+            for end in ends:
+                kit.cut(cell, "Via4", x(near + 0.215), end)
 
-        # top plates joined on TopMetal1, which reaches over the mesh beyond the outer units as
-        # it does between units, and a strap out through the exit unit of the top ring row
-        margin = PLATE + 0.7
+        # top plates joined on TopMetal1, which reaches as far beyond the outer units as it does
+        # between units, and a strap out through the exit unit of the top ring row
+        margin = PLATE + 1.2
         sheet_top = y(16) + UNIT + margin
         rect("TopMetal1", u(1) - margin, y(1) - margin, u(16) + UNIT + margin, sheet_top)
         strap = (u(EXIT_COLUMN) - 0.34, u(EXIT_COLUMN) + 1.49)
