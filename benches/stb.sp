@@ -85,6 +85,10 @@ lcmcc cmcc cmc 1e9
 .nodeset v(resp)={vcm} v(resn)={vcm} v(xmdac.sp)={vcm-0.05} v(xmdac.sn)={vcm-0.05} v(xmdac.cmc)={vcm}
 .nodeset v(outp)={vcm} v(outn)={vcm} v(sp)={vcm-0.05} v(sn)={vcm-0.05} v(cmc)={vcm}
 
+* with the extracted sar dac the stepping still failed at some corners; a 1 Tohm shunt on every
+* node lets it converge and leaves the servos' loop gain high enough
+.option rshunt=1e12
+
 .control
 set num_threads=1
 * differential loop

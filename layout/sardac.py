@@ -9,7 +9,7 @@ UNIT = 1.15
 PITCH = 3.2
 CELLS = 18
 PLATE = 0.6
-ARRAY_U = 20.2
+ARRAY_U = 20.7
 
 # bits by active row. rows 7 and 8 hold the small bits, each the other's point reflection, so
 # that every bit but bit 1 and the dummy unit has its centroid at the array's centre, and
@@ -50,6 +50,11 @@ LANE = 0.6
 BUS = ["vrefn", "vrefp", "vcm", "vssa", "vdda", "trk", "trke",
        "dac8", "dac7", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1", "dac0"]
 TRACKS = 7
+
+# channel lanes outward from the switch slices. while tracking, every bottom plate but bit 5's
+# sits on the residue, so the residue lane runs between bottom-plate lanes and bit 5's, which
+# holds vcm, runs outermost; a fixed net beside either would load the amplifier
+CHANNEL = [8, 7, 6, "res", 4, 3, 2, 1, 0, 5]
 JUMP = 0.6
 
 
@@ -132,7 +137,7 @@ class Sardac:
 
         t = T_LEFT
         self.t = t
-        self.resp_x = snap(t - 0.9)
+        self.resp_x = self.channel_x(-1, "res")
         self.ref_x = snap(t + 2.36)
         self.bus_x = snap(self.ref_x + 2.01)
         self.nand_x = snap(self.bus_x + LANE * (len(BUS) - 1) + 0.5)
@@ -140,7 +145,7 @@ class Sardac:
         self.nor_x = snap(self.inv_x + 2.62)
         self.refn_x = snap(self.nor_x + 2.33)
         self.t_right = snap(self.refn_x + 1.91)
-        self.resn_x = snap(self.t_right + 2.94)
+        self.resn_x = self.channel_x(1, "res")
         self.left = snap(t - 1.2)
         self.right = snap(self.t_right + 3.2)
 
@@ -156,9 +161,14 @@ class Sardac:
         self.add_spine("refoff", gate_x(self.nor_x, 0.13, 0))
         self.add_spine("trkebuf", -0.3)
         self.add_spine("trkeb", 0.3)
-        for i, bit in enumerate(BITS):
-            self.add_spine("botp" + suffix(bit), snap(self.resp_x - LANE * (i + 1)))
-            self.add_spine("botn" + suffix(bit), snap(self.resn_x + LANE * (i + 1)))
+        for bit in BITS:
+            self.add_spine("botp" + suffix(bit), self.channel_x(-1, bit))
+            self.add_spine("botn" + suffix(bit), self.channel_x(1, bit))
+
+    def channel_x(self, sign, name):
+        # the p channel's first lane sits 1.7 um out from the left tracking switch, and the n
+        # channel mirrors it
+        return snap(sign * (-self.t + 1.7 + LANE * CHANNEL.index(name)))
 
     def lane(self, net):
         return snap(self.bus_x + LANE * BUS.index(net))
@@ -385,15 +395,6 @@ class Sardac:
                 box(cell, "Metal4", min(lane, x(turn)) - 0.15, ty - 0.1, max(lane, x(turn)) + 0.15, ty + 0.1)
                 kit.cut(cell, "Via3", lane, ty)
                 self.array_tracks.setdefault(net, []).append(ty)
-
-        # vssa strips on Metal4 in every gap between columns, over the tracks where they cross it,
-        # ending under the ring's plates
-        ends = (y(0) + 0.2, y(17) + UNIT - 0.2)
-        for c in range(0, 17):
-            near = u(c + 1) - PLATE - 0.64 if c == 0 else u(c) + UNIT + PLATE + 0.21
-            rect("Metal4", near, ends[0] - 0.3, near + 0.43, ends[1] + 0.3)
-            for end in ends:
-                kit.cut(cell, "Via4", x(near + 0.215), end)
 
         # top plates joined on TopMetal1, which reaches as far beyond the outer units as it does
         # between units, and a strap out through the exit unit of the top ring row
