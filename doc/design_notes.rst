@@ -503,8 +503,33 @@ Outer units of the drawn SAR DAC smaller than the inner ones
    sar_dnl_model read 1.0 LSB at typical against 0.080 LSB on the schematic (`signoff sim
    signoff/ikatrimadc.toml sar --corner typical`). Solving bits 7 and 8 for their edge and inner
    units gave 2.44 fF and 2.53 fF. Cause: the TopMetal1 over an inner unit reaches over its bottom
-   plate's 0.6 um Metal5 margin on all four sides, and over an outer unit on three. Fix: a vssa
-   Metal5 mesh surrounds every plate at 0.21 um and merges with the ring, the ring stands 1 um
-   further out than the array's pitch, and the TopMetal1 reaches 0.7 um beyond the outer plates as
-   it does between units. The mesh also covers the bottom-plate tracks where they cross the gaps.
-   Bit 8 is then 308.30 fF against 308.60 fF for the rest and sar_dnl_model reads 0.234 LSB.
+   plate's 0.6 um Metal5 margin on all four sides and on into the gaps, and over an outer unit on
+   three. Fix: the dummy ring stands 1.5 um further out than the array's pitch, so that the
+   TopMetal1 can reach 1.2 um beyond the outer plates, as far as it reaches between units.
+
+Metal5 mesh around the SAR DAC's plates loaded the amplifier
+   A first fix of the outer units surrounded every plate with a vssa Metal5 mesh at 0.21 um. It
+   evened the units, but the extraction then held 627 fF from each side's bottom plates to vssa
+   against 66 fF without it, and while the SAR tracks that load hangs on the residue. The
+   stability deck on the extracted core and sardac gave 56.1 deg at typical. Metal4 strips over
+   the tracks in the column gaps alone still added 70 fF and cost 0.75 deg. Fix: no mesh and no
+   strips. The bottom-plate tracks sit on the plates' middle slots for the smallest bits, whose
+   units would otherwise gain most from the fringe through the gaps between rows.
+
+Top plates of the drawn SAR DAC coupled unequally to the switch drives
+   With the top-plate switches among the shared drivers, the whole-macro bench at typical
+   converted every input 1.8 LSB to 3.2 LSB high (`signoff sim signoff/ikatrimadc.toml adc
+   --corner typical`), with the residues right. The extraction showed topp 1.22 fF to ton against 0.12 fF for topn, and 1.02 fF and
+   0.38 fF to trkebuf, because both top plates came down beside the shared drivers, at different
+   places in a slice that is not symmetric. ton falls after the top plates are let go, so the
+   difference lands on the comparator as an offset. Fix: the top-plate switches sit in a slice of
+   their own, mirrored about the axis, with the top plates' spines 10 um either side of it and the
+   gate lines on the axis. The couplings are then 0.384 fF and 0.386 fF to trkeb, 0.058 fF and
+   0.060 fF to trkebuf, and none to ton.
+
+Stability deck's operating point on the extracted SAR DAC
+   With some drawings of the sardac the stability deck's gmin and source stepping failed, at
+   typical or slow_cold, and the transient operating point that followed ran for over 8 minutes
+   without an end, while with others it converged. The deck's servos hang on 1 Tohm resistors
+   and 1 F capacitors. Fix: `.option rshunt=1e12`, as the other decks have. The operating point
+   then converges at every corner in about 40 s.

@@ -132,6 +132,7 @@ class Sardac:
         self.cell = cell
         self.slices = []
         self.spines = {}
+        self.names = []
         self.jumpers = []
         self.array_tracks = {}
 
@@ -236,6 +237,18 @@ class Sardac:
         if bit != 0:
             self.add_spine(nets["gpb"], gate_x(self.refn_x + 0.6, 0.13, 0), local)
         self.slices.append(([nmos, pmos], self.slice_spines(local)))
+
+        # names on the gate lines that sardac_bbm probes, so that an extraction which does not
+        # match the schematic still calls them so
+        n_bar, p_bar = snap(y + nmos.wmax + 0.38), snap(y_p - 0.38)
+        self.names += [(nets["gp"], gate_x(self.ref_x + 0.6, 0.13, 0), p_bar),
+                       (nets["gn"], gate_x(self.ref_x, 0.13, 0), n_bar)]
+        if bit != 0:
+            self.names += [(nets["gpb"], gate_x(self.refn_x + 0.6, 0.13, 0), n_bar),
+                           (nets["gnb"], gate_x(self.refn_x, 0.13, 0), p_bar)]
+        else:
+            self.names += [(nets["gpb"], gate_x(self.nor_x, 0.13, 2), p_bar),
+                           (nets["gnb"], gate_x(self.nand_x, 0.13, 2), p_bar)]
 
         low = snap(y + nmos.wmax + 0.38 + 0.6)
         joined = []
@@ -485,6 +498,11 @@ class Sardac:
             sx = self.straps[net]
             box(self.cell, "Metal5", min(sx, tx) - 0.31, conn_y - 0.31, max(sx, tx) + 0.31, conn_y + 0.31)
             box(self.cell, "TopVia1", sx - 0.21, conn_y - 0.21, sx + 0.21, conn_y + 0.21)
+
+        for net, nx, ny in self.names:
+            text = pya.DText(net, pya.DTrans(nx, ny))
+            text.size = 0.1
+            self.cell.shapes(kit.layer(self.cell.layout(), "Metal3.text")).insert(text)
 
         # ports: lanes down to the lower edge, top plates on TopMetal1 at the upper edge
         bottom = 0.0
