@@ -533,3 +533,23 @@ Stability deck's operating point on the extracted SAR DAC
    without an end, while with others it converged. The deck's servos hang on 1 Tohm resistors
    and 1 F capacitors. Fix: `.option rshunt=1e12`, as the other decks have. The operating point
    then converges at every corner in about 40 s.
+
+Phase margin at fast_hot with the drawn SAR DAC (open)
+   With the extracted core and the extracted sardac the stability deck gives a differential phase
+   margin of 61.7 deg at typical, 66.6 deg at slow_cold and 59.6 deg at fast_hot, against 63.9,
+   68.5 and 61.9 deg with the schematic sardac (`signoff sim signoff/ikatrimadc.toml stb --corner
+   typical,slow_cold,fast_hot`). While the SAR tracks, each of its units hangs on the residue
+   with 2.52 fF of extracted capacitance against 2.17 fF on the schematic, since the top plates'
+   TopMetal1 also covers the bottom plates' 0.6 um Metal5 margins, and the bottom plates add about
+   67 fF a side to ground. That is some 150 fF a side more than the schematic carried. Moving the
+   residue lane away from the tonb lane and dropping the shield strips recovered 0.9 deg at
+   typical, and no further cut of that size was found in the array. The amplifier's compensation
+   has not been revisited, and the row stands in signoff/pending.
+
+Whole-macro run at typical stopped with the drawn SAR DAC (open)
+   With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
+   three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), each time
+   with ngspice naming vrefp or no node, while the same deck at fast_hot converted within
+   0.684 LSB in 7 min 14 s. The stop moves with the drawing and not with the inputs, as the
+   near-balance divergence above does, and no cause in the SAR DAC was found. The conversion and
+   supply rows stand in signoff/pending for typical.
