@@ -505,7 +505,9 @@ Outer units of the drawn SAR DAC smaller than the inner ones
    units gave 2.44 fF and 2.53 fF. Cause: the TopMetal1 over an inner unit reaches over its bottom
    plate's 0.6 um Metal5 margin on all four sides and on into the gaps, and over an outer unit on
    three. Fix: the dummy ring stands 1.5 um further out than the array's pitch, so that the
-   TopMetal1 can reach 1.2 um beyond the outer plates, as far as it reaches between units.
+   TopMetal1 can reach 1.2 um beyond the outer plates, as far as it reaches between units. With
+   the final drawing bit 8 is 322.61 fF against 322.70 fF for the rest, and sar_dnl_model reads
+   0.325 LSB.
 
 Metal5 mesh around the SAR DAC's plates loaded the amplifier
    A first fix of the outer units surrounded every plate with a vssa Metal5 mesh at 0.21 um. It
@@ -532,7 +534,7 @@ Stability deck's operating point on the extracted SAR DAC
    typical or slow_cold, and the transient operating point that followed ran for over 8 minutes
    without an end, while with others it converged. The deck's servos hang on 1 Tohm resistors
    and 1 F capacitors. Fix: `.option rshunt=1e12`, as the other decks have. The operating point
-   then converges at every corner in about 40 s.
+   then converges at every corner.
 
 Phase margin at fast_hot with the drawn SAR DAC (open)
    With the extracted core and the extracted sardac the stability deck gives a differential phase
