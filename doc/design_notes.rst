@@ -545,8 +545,10 @@ Phase margin at fast_hot with the drawn SAR DAC (open)
    TopMetal1 also covers the bottom plates' 0.6 um Metal5 margins, and the bottom plates add about
    67 fF a side to ground. That is some 150 fF a side more than the schematic carried. Moving the
    residue lane away from the tonb lane and dropping the shield strips recovered 0.9 deg at
-   typical, and no further cut of that size was found in the array. The amplifier's compensation
-   has not been revisited, and the row stands in signoff/pending.
+   typical. TopMetal1 strips 1.64 um wide along the rows, at a row pitch of 3.3 um, in place of
+   the sheet cut each unit's extra capacitance from 0.35 fF to 0.25 fF, about 24 fF a side, and
+   left bit 8 0.68 fF short of the lower bits, so they were not kept. The amplifier's
+   compensation has not been revisited, and the row stands in signoff/pending.
 
 Whole-macro run at typical stopped with the drawn SAR DAC (open)
    With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
