@@ -3,8 +3,8 @@ import pya
 import kit
 from kit import box, device, label, snap, via
 
-# capacitor array: each side 16 x 16 minimum units inside a ring of dummies, columns counted
-# outward from the axis and rows upward, both at the unit pitch
+# capacitor array: each side 16 x 16 units inside a ring of dummies, columns counted outward
+# from the axis and rows upward
 UNIT = 1.15
 PITCH = 3.2
 CELLS = 18
@@ -17,7 +17,9 @@ ARRAY_U = 20.7
 ROW_BITS = {0: 8, 2: 8, 4: 8, 6: 8, 9: 8, 11: 8, 13: 8, 15: 8, 1: 7, 5: 7, 10: 7, 14: 7, 3: 6, 12: 6}
 MIDDLE = [5, 4, 5, 3, 5, 4, 5, 2, 1, 5, 4, 5, 3, 5, 4, 5]
 
-# bottom-plate tracks on Metal4 under each row of plates, by slot from the plate's lower edge
+# bottom-plate tracks on Metal3 under each row of plates, by slot from the plate's lower edge.
+# the smallest bits take the middle slots, which the fringe through the gaps between rows
+# reaches least
 SLOT_PITCH = 0.42
 MIDDLE_SLOTS = {5: 0, 4: 4, 3: 1, 2: 3, 1: 2, 0: 2}
 ROW_SLOT = 2
@@ -167,8 +169,6 @@ class Sardac:
             self.add_spine("botn" + suffix(bit), self.channel_x(1, bit))
 
     def channel_x(self, sign, name):
-        # the p channel's first lane sits 1.7 um out from the left tracking switch, and the n
-        # channel mirrors it
         return snap(sign * (-self.t + 1.7 + LANE * CHANNEL.index(name)))
 
     def lane(self, net):
