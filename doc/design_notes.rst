@@ -552,8 +552,11 @@ Phase margin at fast_hot with the drawn SAR DAC (open)
 
 Whole-macro run at typical stopped with the drawn SAR DAC (open)
    With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
-   three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), each time
-   with ngspice naming vrefp or no node, while the same deck at fast_hot converted within
-   0.684 LSB in 7 min 14 s. The stop moves with the drawing and not with the inputs, as the
-   near-balance divergence above does, and no cause in the SAR DAC was found. The conversion and
-   supply rows stand in signoff/pending for typical.
+   three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), with ngspice
+   naming vrefp or no node, while the same deck at fast_hot converted within 0.684 LSB in 7 min
+   14 s. With the sardac's schematic in its place and all else the same, the deck at typical
+   converted within 0.834 LSB in 6 min 55 s. The final stop is no latch decision: the last SAR
+   strobe lies 1.89 us before it. It falls at the end of tracking, 15 ns after trk, as trkd has
+   fallen to 0.57 V and refon has risen to 0.52 V, which turns every bit's reference switches on
+   at once. No cause in the extracted cell was found in the time, and the conversion and supply
+   rows stand in signoff/pending for typical.
