@@ -558,5 +558,9 @@ Whole-macro run at typical stopped with the drawn SAR DAC (open)
    converted within 0.834 LSB in 6 min 55 s. The final stop is no latch decision: the last SAR
    strobe lies 1.89 us before it. It falls at the end of tracking, 15 ns after trk, as trkd has
    fallen to 0.57 V and refon has risen to 0.52 V, which turns every bit's reference switches on
-   at once. No cause in the extracted cell was found in the time, and the conversion and supply
-   rows stand in signoff/pending for typical.
+   at once. Run by hand on the same deck, with the extraction's 1,401 parasitic capacitors left
+   out of the sardac (its cmim units and transistors kept) the run converted within 0.685 LSB,
+   and with only its 279 capacitors under 10 aF left out it stopped at 31.77 us, again 15 ns
+   after trk fell. The stop thus comes with the extracted parasitics at the turn-on of the
+   reference switches, and its cause was not found in the time. The conversion and supply rows
+   stand in signoff/pending for typical.
