@@ -616,3 +616,78 @@ Run time of the model chain and the whole-macro bench
    the first 2 ns after its two clock edges, while only the clock source and the bridges
    move, 54 in the next 3 ns, where the comparator and its clock buffer switch after the
    falling edge and the DAC bits after the rising one, and 46 in the rest of the period.
+
+SAR DAC unit below the kit's least MIM area
+   The SAR DAC's units were the kit's narrowest cmim, 1.14 um square. Drawn from the PCell, every
+   one of them failed MIM.f of the kit's DRC deck, since 1.2996 um2 is under its least MIM area of
+   1.30 um2. Fix: the unit is 1.15 um square (1.3225 um2, 2.17 fF on the schematic), in the
+   schematic and the layout alike, which makes each array 1.8 % larger.
+
+Outer units of the drawn SAR DAC smaller than the inner ones
+   In the first drawn array the top plates' TopMetal1 ended over the outermost units, 1.64 um from
+   the dummy ring's own TopMetal1. The extraction gave bit 8, 44 of whose 128 units lie on the
+   array's edge, 320.3 fF against 323.2 fF for all lower bits and the dummy unit together, and
+   sar_dnl_model read 1.0 LSB at typical against 0.080 LSB on the schematic (`signoff sim
+   signoff/ikatrimadc.toml sar --corner typical`). Solving bits 7 and 8 for their edge and inner
+   units gave 2.44 fF and 2.53 fF. Cause: the TopMetal1 over an inner unit reaches over its bottom
+   plate's 0.6 um Metal5 margin on all four sides and on into the gaps, and over an outer unit on
+   three. Fix: the dummy ring stands 1.5 um further out than the array's pitch, so that the
+   TopMetal1 can reach 1.2 um beyond the outer plates, as far as it reaches between units. With
+   the final drawing bit 8 is 322.61 fF against 322.70 fF for the rest, and sar_dnl_model reads
+   0.325 LSB.
+
+Metal5 mesh around the SAR DAC's plates loaded the amplifier
+   A first fix of the outer units surrounded every plate with a vssa Metal5 mesh at 0.21 um. It
+   evened the units, but the extraction then held 627 fF from each side's bottom plates to vssa
+   against 66 fF without it, and while the SAR tracks that load hangs on the residue. The
+   stability deck on the extracted core and sardac gave 56.1 deg at typical. Metal4 strips over
+   the tracks in the column gaps alone still added 70 fF and cost 0.75 deg. Fix: no mesh and no
+   strips. The bottom-plate tracks sit on the plates' middle slots for the smallest bits, whose
+   units would otherwise gain most from the fringe through the gaps between rows.
+
+Top plates of the drawn SAR DAC coupled unequally to the switch drives
+   With the top-plate switches among the shared drivers, the whole-macro bench at typical
+   converted every input 1.8 LSB to 3.2 LSB high (`signoff sim signoff/ikatrimadc.toml adc
+   --corner typical`), with the residues right. The extraction showed topp 1.22 fF to ton against 0.12 fF for topn, and 1.02 fF and
+   0.38 fF to trkebuf, because both top plates came down beside the shared drivers, at different
+   places in a slice that is not symmetric. ton falls after the top plates are let go, so the
+   difference lands on the comparator as an offset. Fix: the top-plate switches sit in a slice of
+   their own, mirrored about the axis, with the top plates' spines 10 um either side of it and the
+   gate lines on the axis. The couplings are then 0.384 fF and 0.386 fF to trkeb, 0.058 fF and
+   0.060 fF to trkebuf, and none to ton.
+
+Stability deck's operating point on the extracted SAR DAC
+   With some drawings of the sardac the stability deck's gmin and source stepping failed, at
+   typical or slow_cold, and the transient operating point that followed ran for over 8 minutes
+   without an end, while with others it converged. The deck's servos hang on 1 Tohm resistors
+   and 1 F capacitors. Fix: `.option rshunt=1e12`, as the other decks have. The operating point
+   then converges at every corner.
+
+Phase margin at fast_hot with the drawn SAR DAC (open)
+   With the extracted core and the extracted sardac the stability deck gives a differential phase
+   margin of 61.7 deg at typical, 66.6 deg at slow_cold and 59.6 deg at fast_hot, against 63.9,
+   68.5 and 61.9 deg with the schematic sardac (`signoff sim signoff/ikatrimadc.toml stb --corner
+   typical,slow_cold,fast_hot`). While the SAR tracks, each of its units hangs on the residue
+   with 2.52 fF of extracted capacitance against 2.17 fF on the schematic, since the top plates'
+   TopMetal1 also covers the bottom plates' 0.6 um Metal5 margins, and the bottom plates add about
+   67 fF a side to ground. That is some 150 fF a side more than the schematic carried. Moving the
+   residue lane away from the tonb lane and dropping the shield strips recovered 0.9 deg at
+   typical. TopMetal1 strips 1.64 um wide along the rows, at a row pitch of 3.3 um, in place of
+   the sheet cut each unit's extra capacitance from 0.35 fF to 0.25 fF, about 24 fF a side, and
+   left bit 8 0.68 fF short of the lower bits, so they were not kept. The amplifier's
+   compensation has not been revisited, and the row stands in signoff/pending.
+
+Whole-macro run at typical stopped with the drawn SAR DAC (open)
+   With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
+   three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), with ngspice
+   naming vrefp or no node, while the same deck at fast_hot converted within 0.684 LSB in 7 min
+   14 s. With the sardac's schematic in its place and all else the same, the deck at typical
+   converted within 0.834 LSB in 6 min 55 s. The final stop is no latch decision: the last SAR
+   strobe lies 1.89 us before it. It falls at the end of tracking, 15 ns after trk, as trkd has
+   fallen to 0.57 V and refon has risen to 0.52 V, which turns every bit's reference switches on
+   at once. Run by hand on the same deck, with the extraction's 1,401 parasitic capacitors left
+   out of the sardac (its cmim units and transistors kept) the run converted within 0.685 LSB,
+   and with only its 279 capacitors under 10 aF left out it stopped at 31.77 us, again 15 ns
+   after trk fell. The stop thus comes with the extracted parasitics at the turn-on of the
+   reference switches, and its cause was not found in the time. The conversion and supply rows
+   stand in signoff/pending for typical.
