@@ -80,21 +80,25 @@ def draw(layout):
 
     drawn = kit.route(cell, [pair, cascode, pmos, sink1, sink2], SPINES)
 
-    # nulling resistors, xp and xn at the inner ends
-    kit.device(cell, "rppd", {"w": "0.5u", "l": "25u", "b": 0}, -1.0, Y_RESISTOR, rotation=90)
-    kit.device(cell, "rppd", {"w": "0.5u", "l": "25u", "b": 0}, 1.0, Y_RESISTOR + 0.5, rotation=270)
+    # nulling resistors folded once, both heads at the inner end: xp and xn on the lower strip
+    for side, rotation in ((-1, 90), (1, 270)):
+        kit.device(cell, "rppd", {"w": "0.5u", "l": "25u", "b": 1}, side * 1.0, Y_RESISTOR,
+                   mirror=side > 0, rotation=rotation)
     y_head = Y_RESISTOR + 0.25
-    inner, outer = 1.0 - 0.28, 1.0 + 25.28
+    y_return = Y_RESISTOR + 0.93
+    inner = 1.0 - 0.28
     kit.via(cell, -inner, y_head, "Metal1", "Metal3")
     kit.via(cell, inner, y_head, "Metal1", "Metal3")
 
-    # miller capacitors: bottom plates on the outputs, top plates to the resistors' outer ends
+    # miller capacitors: bottom plates on the outputs, top plates to the resistors' upper heads
     kit.device(cell, "cmim", {"w": "20u", "l": "20u"}, -23.5, Y_CAP)
     kit.device(cell, "cmim", {"w": "20u", "l": "20u"}, 3.5, Y_CAP)
     for side in (-1, 1):
-        x = side * outer
-        kit.via(cell, x, y_head, "Metal1", "TopMetal1")
-        kit.box(cell, "TopMetal1", x + side * 0.82, y_head - 0.82, side * 21.0, Y_CAP + 3.0)
+        x = side * 2.0
+        kit.via(cell, side * inner, y_return, "Metal1", "Metal2")
+        kit.wire(cell, "Metal2", side * inner, y_return, x, y_return, 0.3)
+        kit.via(cell, x, y_return, "Metal2", "TopMetal1")
+        kit.box(cell, "TopMetal1", x - side * 0.82, y_return - 0.82, side * 6.0, Y_CAP + 3.0)
     top = Y_CAP + 20.6
     for net in ("outp", "outn"):
         kit.via(cell, SPINES[net][0], Y_CAP - 0.3, "Metal3", "Metal5")
