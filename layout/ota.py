@@ -80,7 +80,7 @@ def draw(layout):
 
     drawn = kit.route(cell, [pair, cascode, pmos, sink1, sink2], SPINES)
 
-    # nulling resistors folded once, both heads at the inner end: xp and xn on the lower strip
+    # nulling resistors folded once, xp and xn on the lower heads
     for side, rotation in ((-1, 90), (1, 270)):
         kit.device(cell, "rppd", {"w": "0.5u", "l": "25u", "b": 1}, side * 1.0, Y_RESISTOR,
                    mirror=side > 0, rotation=rotation)

@@ -32,7 +32,7 @@ xsinkp outp vbn vssa vssa sg13_lv_nmos w=12u l=8u ng=4 $ 4 uA, long for output r
 xsinkn outn vbn vssa vssa sg13_lv_nmos w=12u l=8u ng=4
 
 * miller compensation
-xrzp xp zp vssa rppd w=0.5u l=25u b=1 $ 26 kohm in one bend, left-half-plane zero on the output pole with the sar load
+xrzp xp zp vssa rppd w=0.5u l=25u b=1 $ 26 kohm in one bend, lhp zero on the output pole with the sar load
 xrzn xn zn vssa rppd w=0.5u l=25u b=1
 xccp zp outp cap_cmim w=20u l=20u $ 0.6 pF, bottom plate on the output
 xccn zn outn cap_cmim w=20u l=20u
