@@ -536,8 +536,8 @@ Stability deck's operating point on the extracted SAR DAC
    and 1 F capacitors. Fix: `.option rshunt=1e12`, as the other decks have. The operating point
    then converges at every corner.
 
-Phase margin at fast_hot with the drawn SAR DAC (open)
-   With the extracted core and the extracted sardac the stability deck gives a differential phase
+Phase margin at fast_hot with the drawn SAR DAC
+   With the extracted core and the extracted sardac the stability deck gave a differential phase
    margin of 61.7 deg at typical, 66.6 deg at slow_cold and 59.6 deg at fast_hot, against 63.9,
    68.5 and 61.9 deg with the schematic sardac (`signoff sim signoff/ikatrimadc.toml stb --corner
    typical,slow_cold,fast_hot`). While the SAR tracks, each of its units hangs on the residue
@@ -547,8 +547,19 @@ Phase margin at fast_hot with the drawn SAR DAC (open)
    residue lane away from the tonb lane and dropping the shield strips recovered 0.9 deg at
    typical. TopMetal1 strips 1.64 um wide along the rows, at a row pitch of 3.3 um, in place of
    the sheet cut each unit's extra capacitance from 0.35 fF to 0.25 fF, about 24 fF a side, and
-   left bit 8 0.68 fF short of the lower bits, so they were not kept. The amplifier's
-   compensation has not been revisited, and the row stands in signoff/pending.
+   left bit 8 0.68 fF short of the lower bits, so they were not kept.
+
+   The fix is in the amplifier. Its rppd nulling resistors went from 13 kohm (w=0.5u l=25u b=0)
+   to 26 kohm (w=0.5u l=25u b=1), which moves the zero into the left half-plane onto the output
+   pole. On the schematic at fast_hot, lengths of 25 um, 35 um and 50 um in one strip gave
+   63.8 deg, 67.6 deg and 73.1 deg at a unity-gain frequency of 4.69 MHz to 4.82 MHz, so the pole
+   of the resistor with the first stage's output capacitance does not take back what the zero
+   gives. The resistors are drawn folded once in the old footprint, with both heads at the inner
+   end. xp and xn take the lower heads, and the upper heads reach the Miller capacitors' top
+   plates on TopMetal1 at 2 um from the axis. With every drawn cell extracted the differential
+   margin is now 71.0 deg at typical, 76.8 deg at slow_cold and 68.2 deg at fast_hot (76.0,
+   81.6 and 73.4 deg on the schematic), and the common-mode margin 82.5, 84.9 and 82.9 deg. At
+   fast_hot the extracted OTA gain stays at 74.9 dB and the residue settles within 0.0144 mV.
 
 Whole-macro run at typical stopped with the drawn SAR DAC (open)
    With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
