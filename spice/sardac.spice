@@ -16,8 +16,12 @@ xtrke2p trkebuf trkeb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 * switches only while both are low, which leaves a gap of 8 to 11 ns at each edge of trk
 xdel1n trkdb trkbuf vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 $ slow stages, about 4 ns each at typical
 xdel1p trkdb trkbuf vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1
-xdel2n trkd trkdb vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1
-xdel2p trkd trkdb vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1
+xdel2n trkds trkdb vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1
+xdel2p trkds trkdb vdda vdda sg13_lv_pmos w=0.3u l=4u ng=1
+xsq1n trkdsb trkds vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 $ squares the delay's slow edge, so that every interlock switches at once and briefly
+xsq1p trkdsb trkds vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xsq2n trkd trkdsb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+xsq2p trkd trkdsb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 xtonan1 tonmid trkbuf vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xtonan2 tonnand trkd tonmid vssa sg13_lv_nmos w=1u l=0.13u ng=1
 xtonap1 tonnand trkbuf vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
