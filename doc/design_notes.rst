@@ -92,15 +92,20 @@ Sub-ADC delay line kicked above the supply
    high until 16.0 T, when phi1 falls half a period after the input is sampled, and each
    comparator has a plain two-inverter clock buffer.
 
-SAR comparator tail kicked above the supply (open)
+SAR comparator tail kicked above the supply
    In the whole-macro run at typical the sarcomp's tail node rises from 0.54 V to 1.93 V within
    1 ns of each strobe, the integration and latch nodes to 1.21 V and 1.22 V, and the top
    plates move by about 20 mV in common mode. The tail is a 0.5/10 um device whose gate is the
    clock and whose drain floats a threshold below the input common mode during reset, so the
    charge of its long channel lands on the small tail node. That puts 1.93 V across a device whose supply range ends at
    1.32 V. A tail with the long device's gate on VDDA above a short clocked switch kept the
-   peak at 0.77 V in the same run. It is not in the cell yet, because it moves the
-   comparator's characterised noise, offset and timing, and it stands in signoff/pending.
+   peak at 0.77 V in the same run. Fix: the long device's gate is on VDDA and a 1/0.13 um switch
+   under it takes the clock. At typical the noise estimate at 85 C went from 0.134 mV to
+   0.140 mV and the offset's sigma over eight samples from 1.54 mV to 0.89 mV (`signoff sim
+   signoff/ikatrimadc.toml comp_noise sarcomp_offset --corner typical`, before and after). In
+   300 us runs of `make sarcomp-stop` at three input offsets the comparator stopped in two
+   against three, and the whole-macro bench with the drawn SAR DAC converted at every corner
+   with it (see below).
 
 Tracking switches of the SAR DAC
    Minimum-length transmission gates measured 1.9 kohm to 18 kohm over 0.35 V to 0.85 V at
@@ -516,7 +521,7 @@ Residue short of the capacitor ratio at fast_hot
    The agreement deck also sampled for 2.5 periods, and now samples for 8.5 as the macro does.
    model_agreement at fast_hot went to 0.164 mV.
 
-Sub-ADC threshold deck stopped at fast_hot in mismatch sample 8 (open)
+Sub-ADC threshold deck stopped at fast_hot in mismatch sample 8
    With eight samples at every corner the threshold deck stopped at fast_hot in sample 8 on
    'timestep too small' 6 ns after the strobe, in the last bisection step of cmpl, 0.4 mV from
    its trip point. The other steps of that run and the other 15 runs at slow_cold and fast_hot
@@ -527,8 +532,14 @@ Sub-ADC threshold deck stopped at fast_hot in mismatch sample 8 (open)
    slow_cold sample 8 and fast_hot samples 3 and 8, so the stop moves with the time steps and
    that setting was not kept. It is the divergence of Newton's iteration in a latch that
    regenerates from near balance, described under "Whole-macro run stopped in a near-balance
-   decision". The rows subadc_threshold_high_mismatch_corners and
-   subadc_threshold_low_mismatch_corners stand in signoff/pending until it is mended.
+   decision". Fix: the deck's reltol is 5e-5 in place of 1e-4, with which all 24 runs (eight
+   samples at each corner) converted and gave mean +- 3 sigma within -38.8 mV to +35.3 mV of
+   +-VREF/4 (`signoff sim signoff/ikatrimadc.toml subadc_thresholds --samples 8`, 1 min 53 s on
+   six cores). The tighter tolerance moves the time steps as the 1 ns steps did, so it avoids
+   this stop without removing the simulator's hazard, which stands in signoff/pending
+   (adc-inputs). The same tail as the SAR comparator's below, tried in the subcomp, converted
+   all 24 runs only with the tighter tolerance too and moved a stop of the whole-macro bench to
+   slow_cold, so the subcomp keeps its tail.
 
 Near-balance stop traced to the simulator
    The stop of "Whole-macro run stopped in a near-balance decision" is reproduced by the
@@ -688,7 +699,7 @@ Phase margin at fast_hot with the drawn SAR DAC
    81.6 and 73.4 deg on the schematic), and the common-mode margin 82.5, 84.9 and 82.9 deg. At
    fast_hot the extracted OTA gain stays at 74.9 dB and the residue settles within 0.0144 mV.
 
-Whole-macro run at typical stopped with the drawn SAR DAC (open)
+Whole-macro run at typical stopped with the drawn SAR DAC
    With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
    three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), with ngspice
    naming vrefp or no node, while the same deck at fast_hot converted within 0.684 LSB in 7 min
@@ -700,5 +711,15 @@ Whole-macro run at typical stopped with the drawn SAR DAC (open)
    out of the sardac (its cmim units and transistors kept) the run converted within 0.685 LSB,
    and with only its 279 capacitors under 10 aF left out it stopped at 31.77 us, again 15 ns
    after trk fell. The stop thus comes with the extracted parasitics at the turn-on of the
-   reference switches, and its cause was not found in the time. The conversion and supply rows
-   stand in signoff/pending for typical.
+   reference switches. Each bit's interlock (the NAND and NOR that wait for each other's
+   switch to open) is a loop with positive gain, so the turn-on is a regeneration like the
+   comparator's, and the delay's slow edge left every interlock crossing at once. Two changes
+   followed. The delay line's output is squared by two minimum inverters before the interlock
+   gates (layout and schematic), and the SAR comparator's tail was mended (above). With the
+   comparator's tail alone, and with both, the deck converted at every corner (0.831, 0.327 and
+   1.233 LSB at typical, slow_cold and fast_hot with both, three runs side by side in 10 min).
+   Without the comparator's tail fix the deck stopped at typical at 9.92 us (unsquared) or at
+   slow_cold at 23.77 us (squared), and with the same tail in the subcomp as well it stopped at
+   slow_cold at 23.77 us in both drawings. The stop is the simulator's hazard of
+   "Near-balance stop traced to the simulator" met in another regenerating loop; these changes
+   avoid it on the bench's own inputs and do not remove it.

@@ -7,7 +7,8 @@ xclk2n clki clkb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=2 $ drives the tail and 
 xclk2p clki clkb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
 
 * input pair and tail
-xtail tail clki vssa vssa sg13_lv_nmos w=0.5u l=10u ng=1 $ long channel limits the tail to about 5 uA, so the pair sits in weak inversion
+xtail tail vdda tailsw vssa sg13_lv_nmos w=0.5u l=10u ng=1 $ long channel limits the tail to about 5 uA, so the pair sits in weak inversion
+xtailsw tailsw clki vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 $ strobe switch under the tail, whose gate stays on vdda so that the clock cannot kick the tail node
 xinp intn inp tail vssa sg13_lv_nmos w=8u l=1u ng=4 $ weak inversion for gm/id, 8 um2 for offset and 1/f
 xinn intp inn tail vssa sg13_lv_nmos w=8u l=1u ng=4
 
