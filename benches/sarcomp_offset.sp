@@ -28,7 +28,7 @@ xload outp vssa cparasitic c=5f
 * Without gear and the tighter reltol, a decision near the threshold follows the time step (the
 * sub-adc threshold moved by up to 8 mV between steps of 1 ns and 5 ns). Without the 1 Tohm node
 * shunts a strobe close to the trip point can stop on 'timestep too small'.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=5e-5 rshunt=1e12
 
 .control
 * trip point by bisection

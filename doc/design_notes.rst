@@ -699,6 +699,22 @@ Phase margin at fast_hot with the drawn SAR DAC
    81.6 and 73.4 deg on the schematic), and the common-mode margin 82.5, 84.9 and 82.9 deg. At
    fast_hot the extracted OTA gain stays at 74.9 dB and the residue settles within 0.0144 mV.
 
+SAR comparator offset deck stopped at fast_hot with the new tail
+   In the clean-clone CI run of 4b6f0d6 the offset deck of the sarcomp, with the tail of "SAR
+   comparator tail kicked above the supply", stopped on 'timestep too small' at fast_hot in
+   sample 1, 62 ns after its strobe, in a bisection step near the trip point. Fix: reltol 5e-5
+   in place of 1e-4, as in the threshold deck, with which all 24 runs converted (`signoff sim
+   signoff/ikatrimadc.toml sarcomp_offset --samples 8`, three corners) and the offset's mean
+   +- 3 sigma stayed within -3.50 mV to +2.49 mV. It avoids this stop and does not remove the
+   simulator's hazard.
+
+Characterisation figure split by a note of ngspice
+   In the same run the model and trim benches failed at typical in sample 2 with 'ota_gain: no
+   transfer_vid_uv9', although the deck had printed it: the operating point at that level took
+   dynamic gmin stepping, and ngspice's note of it on stderr landed inside the echoed line on
+   stdout, which shared run.log. Fix: the characterisation writes stderr to run.err, reads the
+   figures from run.log alone and searches both for errors.
+
 Whole-macro run at typical stopped with the drawn SAR DAC
    With the extracted sardac the whole-macro bench at typical stopped on 'timestep too small' in
    three of four drawings (at 5.91 us, 31.77 us and, with the final one, 15.77 us), with ngspice

@@ -130,20 +130,24 @@ def run_step(step, header, netlist, out_dir, environment):
     deck = folder / "run.sp"
     deck.write_text(run_deck(step, header, netlist))
     log = folder / "run.log"
-    with open(log, "w") as handle:
+    errors = folder / "run.err"
+    # ngspice's notes on stderr can land inside a line of stdout when both share a file, so
+    # the figures are read from stdout alone and both streams are searched for errors
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
         result = subprocess.run(
             ["ngspice", "-b", str(deck)],
             cwd=folder,
             env=environment,
             stdout=handle,
-            stderr=subprocess.STDOUT,
+            stderr=error_handle,
         )
     text = log.read_text(errors="replace")
+    error_text = errors.read_text(errors="replace")
     if result.returncode != 0:
         raise CharacterisationError(f"{step.name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in (text + "\n" + error_text).splitlines():
         if _ERROR.search(line):
-            raise CharacterisationError(f"{step.name}: {line.strip()} (see {log})")
+            raise CharacterisationError(f"{step.name}: {line.strip()} (see {log} and {errors})")
     figures = parse_figures(text)
     missing = [name for name in step.figures if name not in figures]
     if missing:
