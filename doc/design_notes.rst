@@ -739,3 +739,16 @@ Whole-macro run at typical stopped with the drawn SAR DAC
    slow_cold at 23.77 us in both drawings. The stop is the simulator's hazard of
    "Near-balance stop traced to the simulator" met in another regenerating loop; these changes
    avoid it on the bench's own inputs and do not remove it.
+
+Trim accuracy with the drawn SAR DAC (open)
+   The clean-clone CI run of 77483d8, the first with the SAR DAC's extraction in every deck and
+   characterisation to run every row, ended SIGNOFF FAIL on ikatrimadc after 33 min 28 s:
+   trim_accuracy read up to 0.0344 % at slow_cold in sample 2 (9 values from 0.00017 % to
+   0.0344 %, 2 over the 0.02 % limit) and trim_error_forced up to 0.0469 % (11 of 18 over).
+   Every other configuration ended SIGNOFF PASS, and the whole-macro bench took 11 min 1 s and
+   11 min 13 s at typical and slow_cold under that run's load. The extracted array's units are
+   2.52 fF against 2.17 fF and bits 6 and 7 fall 0.37 fF short of their binary weight
+   (sar_dnl_model 0.325 LSB against 0.080 LSB on the schematic), which is the likely cause of
+   a trim estimate biased by the SAR's code errors; it was not traced. The trim row was met
+   before the SAR DAC's extraction entered the decks, so it is not put in signoff/pending and
+   CI fails until it is mended.
