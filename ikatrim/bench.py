@@ -164,7 +164,7 @@ def sar_bench(header, netlist, folder):
     binary()
     spice = characterise.spice_environment(folder)
     header_text = header.read_text()
-    figures = characterise.run_step(SAR_STEP, header_text, netlist.resolve(), folder, spice)
+    figures, _ = characterise.cached_step(SAR_STEP, header_text, netlist.resolve(), folder, spice)
     values = params.read(IDEAL)
     values["temp_k"] = characterise.temperature_k(header_text)
     values.update(characterise.sar_parameters(figures))

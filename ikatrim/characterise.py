@@ -2,6 +2,8 @@
 
 import argparse
 from dataclasses import dataclass
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
@@ -71,10 +73,22 @@ STEPS = (
 # equal in both cfcs modes at dc, so the trim needs none of them
 SKIPPABLE = ("settling", "tracking", "sampling")
 
+# Steps run on the corner's circuit without mismatch at every sample. The settling remainder
+# spread by under 6e-6 of the step across the samples of each corner (under 0.01 LSB), while
+# its run is the longest of a characterisation.
+CORNER_STEPS = ("settling",)
+
+# Every run of a step is kept under the hash of what it simulates, so that the benches of one
+# corner and sample (model, trim, agree, sar) run each step once between them.
+CACHE = ROOT / "build" / "charcache"
+CACHE_FORMAT = 1
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 _CELL_INCLUDE = re.compile(r"^\s*\.include\s+\S*spice/\w+\.spice\s*$", re.IGNORECASE)
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 _ERROR = re.compile(r"^\s*error(?:\s*:|\s+on line)|simulation interrupted|simulation\(s\) aborted", re.IGNORECASE)
+_MISMATCH_LIBRARY = re.compile(r"^(\s*\.lib\s+\S+\s+\w+)_mismatch(\s*)$", re.IGNORECASE | re.MULTILINE)
+_SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\d+\s*\n?", re.IGNORECASE | re.MULTILINE)
 _TEMPERATURE = re.compile(r"^\s*\.temp\s+([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
 
@@ -158,6 +172,54 @@ def run_step(step, header, netlist, out_dir, environment):
     return figures
 
 
+def nominal_header(header):
+    """The corner's header without its mismatch libraries and seed (the corner's steps draw
+    nothing at random)."""
+    return _SEED.sub("", _MISMATCH_LIBRARY.sub(r"\1\2", header))
+
+
+def step_key(step, header, netlist_text):
+    """Hash of the simulated deck, its comment lines left out."""
+    digest = hashlib.sha256(f"{CACHE_FORMAT} {step.name}\n".encode())
+    for text in (header, netlist_text, deck_body(ROOT / step.deck)):
+        lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+        digest.update(("\n".join(lines) + "\n\f\n").encode())
+    return digest.hexdigest()
+
+
+def _read_cached(path, step):
+    figures = parse_figures(path.read_text())
+    missing = [name for name in step.figures if name not in figures]
+    if missing:
+        raise CharacterisationError(f"{step.name}: the cached run {path} lacks {', '.join(missing)}")
+    return figures
+
+
+def cached_step(step, header, netlist, out_dir, environment, wait=True):
+    """The step's figures, from the cache or from a run kept there; None when another process
+    is running the same step and wait is False. Returns (figures, source folder)."""
+    netlist = pathlib.Path(netlist)
+    key = step_key(step, header, netlist.read_text())
+    CACHE.mkdir(parents=True, exist_ok=True)
+    result = CACHE / f"{key}.figures"
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return None
+        if result.exists():
+            lines = result.read_text().splitlines()
+            source = lines[0].removeprefix("* run in ").strip() if lines else "?"
+            return _read_cached(result, step), source
+        figures = run_step(step, header, netlist, out_dir, environment)
+        folder = pathlib.Path(out_dir).resolve() / step.name
+        text = f"* run in {folder}\n" + "".join(f"{name} = {value!r}\n" for name, value in figures.items())
+        partial = CACHE / f"{key}.partial"
+        partial.write_text(text)
+        partial.replace(result)
+        return figures, str(folder)
+
+
 def settle_fraction(figures):
     """The larger remainder of the two full-scale steps, signed, as a fraction of its step.
 
@@ -236,7 +298,7 @@ def parameters(results, temp_k):
     return values
 
 
-def notes(results, skipped, seconds):
+def notes(results, skipped, seconds, sources=None, out_dir=None):
     sar = results["sardac_caps"]
     units_p = sum(sar[f"sar_cp_{bit}"] for bit in range(params.SAR_BITS))
     attenuation = units_p / (units_p + sar["sar_ctop_p"])
@@ -247,7 +309,15 @@ def notes(results, skipped, seconds):
     ]
     for name in skipped:
         lines.append(f"{name} was not run, so its parameter is 0")
-    lines += [f"{name} took {seconds[name]:.1f} s" for name in seconds]
+    for name in CORNER_STEPS:
+        if name in results:
+            lines.append(f"{name} ran on the corner's circuit without mismatch")
+    for name in seconds:
+        own = out_dir is not None and str(pathlib.Path(out_dir).resolve() / name)
+        if sources and sources.get(name) != own:
+            lines.append(f"{name} was read from the run in {sources[name]}")
+        else:
+            lines.append(f"{name} took {seconds[name]:.1f} s")
     return lines
 
 
@@ -264,21 +334,30 @@ def characterise(header, netlist, out_dir, skip=()):
     cells = set(_SUBCKT.findall(netlist.read_text()))
     environment = spice_environment(out_dir)
 
-    results = {}
-    seconds = {}
-    for step in STEPS:
-        if step.name in skip:
-            continue
+    steps = [step for step in STEPS if step.name not in skip]
+    for step in steps:
         missing = [cell for cell in step.cells if cell not in cells]
         if missing:
             raise CharacterisationError(f"{step.name}: the netlist has no {', '.join(missing)}")
-        start = time.monotonic()
-        results[step.name] = run_step(step, header_text, netlist, out_dir, environment)
-        seconds[step.name] = time.monotonic() - start
+
+    # the corner's own steps first, so that the samples of one corner share them at once; a step
+    # that another run holds is taken up again after the rest
+    steps.sort(key=lambda step: step.name not in CORNER_STEPS)
+    results, seconds, sources = {}, {}, {}
+    for wait in (False, True):
+        for step in steps:
+            if step.name in results:
+                continue
+            start = time.monotonic()
+            header_step = nominal_header(header_text) if step.name in CORNER_STEPS else header_text
+            found = cached_step(step, header_step, netlist, out_dir, environment, wait)
+            if found is not None:
+                results[step.name], sources[step.name] = found
+                seconds[step.name] = time.monotonic() - start
 
     values = parameters(results, temperature_k(header_text))
     path = out_dir / "model.params"
-    params.write(path, values, notes(results, skip, seconds))
+    params.write(path, values, notes(results, skip, seconds, sources, out_dir))
     params.read(path)
     return path
 

@@ -175,3 +175,79 @@ def test_a_netlist_without_the_cells_fails(tmp_path, netlist):
 def test_missing_header_fails(tmp_path, netlist):
     with pytest.raises(FileNotFoundError):
         characterise.characterise(tmp_path / "absent.spice", netlist, tmp_path / "out")
+
+
+def test_the_nominal_header_of_a_sample_is_the_corner_s():
+    sample = characterise.nominal_header((CASES / "header_sample.spice").read_text())
+    nominal = characterise.nominal_header((CASES / "header_nominal.spice").read_text())
+    assert "_mismatch" not in sample and "seed" not in sample
+    assert "mos_tt\n" in sample and "res_typ\n" in sample
+    assert sample.splitlines()[1:] == nominal.splitlines()[1:]
+
+
+@pytest.fixture
+def cache(tmp_path, monkeypatch):
+    folder = tmp_path / "cache"
+    monkeypatch.setattr(characterise, "CACHE", folder)
+    return folder
+
+
+def test_a_step_runs_once_for_two_benches(tmp_path, netlist, cache):
+    environment = characterise.spice_environment(tmp_path)
+    step = case_step("model_char_good.sp", ("divided_v", "gain_db"))
+    first, source = characterise.cached_step(step, HEADER, netlist, tmp_path / "a", environment)
+    assert source == str(tmp_path / "a" / "case")
+    assert first["divided_v"] == pytest.approx(0.75)
+
+    # another bench's title lines differ, and it reads the first run
+    (tmp_path / "b").mkdir()
+    other = tmp_path / "b" / "cells.spice"
+    other.write_text("* the cells of another bench\n")
+    again, source = characterise.cached_step(step, "* b\n" + HEADER, other, tmp_path / "b", environment)
+    assert source == str(tmp_path / "a" / "case")
+    assert again["divided_v"] == pytest.approx(0.75)
+    assert again["gain_db"] == pytest.approx(first["gain_db"])
+    assert not (tmp_path / "b" / "case").exists()
+
+
+def test_another_corner_or_netlist_runs_again(tmp_path, netlist, cache):
+    environment = characterise.spice_environment(tmp_path)
+    step = case_step("model_char_good.sp", ("divided_v",))
+    characterise.cached_step(step, HEADER, netlist, tmp_path / "a", environment)
+    _, source = characterise.cached_step(step, "* corner\n.temp 85\n", netlist, tmp_path / "b", environment)
+    assert source == str(tmp_path / "b" / "case")
+    netlist.write_text("* no cells\nr9 x 0 1k\n")
+    _, source = characterise.cached_step(step, HEADER, netlist, tmp_path / "c", environment)
+    assert source == str(tmp_path / "c" / "case")
+
+
+def test_a_step_held_by_another_run_is_left_for_later(tmp_path, netlist, cache):
+    import fcntl
+
+    environment = characterise.spice_environment(tmp_path)
+    step = case_step("model_char_good.sp", ("divided_v",))
+    key = characterise.step_key(step, HEADER, netlist.read_text())
+    cache.mkdir()
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        assert characterise.cached_step(step, HEADER, netlist, tmp_path, environment, wait=False) is None
+    assert characterise.cached_step(step, HEADER, netlist, tmp_path, environment, wait=False) is not None
+
+
+def test_a_garbled_cached_run_fails(tmp_path, netlist, cache):
+    environment = characterise.spice_environment(tmp_path)
+    step = case_step("model_char_good.sp", ("divided_v",))
+    key = characterise.step_key(step, HEADER, netlist.read_text())
+    cache.mkdir()
+    (cache / f"{key}.figures").write_text("* run in elsewhere\ndivided_v = seven\n")
+    with pytest.raises(characterise.CharacterisationError, match="lacks divided_v"):
+        characterise.cached_step(step, HEADER, netlist, tmp_path, environment)
+
+
+def test_a_failed_run_leaves_nothing_in_the_cache(tmp_path, netlist, cache):
+    environment = characterise.spice_environment(tmp_path)
+    step = case_step("model_char_fails.sp", ("divided_v",))
+    for _ in range(2):
+        with pytest.raises(characterise.CharacterisationError, match="exited with 1"):
+            characterise.cached_step(step, HEADER, netlist, tmp_path, environment)
+    assert not list(cache.glob("*.figures"))
