@@ -18,7 +18,14 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 * Each input is converted per_input times, the cfcs mode alternating from one conversion to
 * the next: 1 gives eight conversions, 2 converts every input in both modes.
 .param per_input=1
-.param conversions={8*per_input}
+
+* The bench runs as two parts side by side (benches/adc_run.py), each from its own supply ramp
+* and reset: part 0 converts inputs 0 to 3 and part 1 inputs 4 to 7. With parts=1 one run
+* converts all eight, and part 0 follows it exactly up to its end.
+.param parts=1
+.param part=0
+.param inputs={8/parts}
+.param conversions={inputs*per_input}
 .param tlast={tfirst+conversions*tframe}
 .param tstop={tlast+3*tclk}
 
@@ -36,6 +43,13 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 .param vin5={input_set > 2.5 ? 0.0669 : input_set > 1.5 ? 0.1244 : input_set > 0.5 ? 0.1223 : 0.14}
 .param vin6={input_set > 2.5 ? 0.1834 : input_set > 1.5 ? 0.2506 : input_set > 0.5 ? 0.1281 : 0.30}
 .param vin7={input_set > 2.5 ? 0.4501 : input_set > 1.5 ? 0.3839 : input_set > 0.5 ? 0.4127 : 0.49}
+
+* the inputs of this part in the order applied
+.param second={parts > 1.5 && part > 0.5 ? 1 : 0}
+.param u0={second > 0.5 ? vin4 : vin0}
+.param u1={second > 0.5 ? vin5 : vin1}
+.param u2={second > 0.5 ? vin6 : vin2}
+.param u3={second > 0.5 ? vin7 : vin3}
 
 * Input i is applied 13 periods before the frame of its first conversion starts, in the amplify
 * phase of the conversion before, so it has settled long before its sampling phase at 7.5.
@@ -62,14 +76,14 @@ rvrefn vrefn_source vrefn 50
 rvcm vcm_source vcm 50
 
 * differential input through 1 kohm a side
-vvinp vinp_source 0 pwl(0 0 {tramp} {vcm+vin0/2}
-+ {tin1} {vcm+vin0/2} {tin1+tedge} {vcm+vin1/2} {tin2} {vcm+vin1/2} {tin2+tedge} {vcm+vin2/2}
-+ {tin3} {vcm+vin2/2} {tin3+tedge} {vcm+vin3/2} {tin4} {vcm+vin3/2} {tin4+tedge} {vcm+vin4/2}
+vvinp vinp_source 0 pwl(0 0 {tramp} {vcm+u0/2}
++ {tin1} {vcm+u0/2} {tin1+tedge} {vcm+u1/2} {tin2} {vcm+u1/2} {tin2+tedge} {vcm+u2/2}
++ {tin3} {vcm+u2/2} {tin3+tedge} {vcm+u3/2} {tin4} {vcm+u3/2} {tin4+tedge} {vcm+vin4/2}
 + {tin5} {vcm+vin4/2} {tin5+tedge} {vcm+vin5/2} {tin6} {vcm+vin5/2} {tin6+tedge} {vcm+vin6/2}
 + {tin7} {vcm+vin6/2} {tin7+tedge} {vcm+vin7/2})
-vvinn vinn_source 0 pwl(0 0 {tramp} {vcm-vin0/2}
-+ {tin1} {vcm-vin0/2} {tin1+tedge} {vcm-vin1/2} {tin2} {vcm-vin1/2} {tin2+tedge} {vcm-vin2/2}
-+ {tin3} {vcm-vin2/2} {tin3+tedge} {vcm-vin3/2} {tin4} {vcm-vin3/2} {tin4+tedge} {vcm-vin4/2}
+vvinn vinn_source 0 pwl(0 0 {tramp} {vcm-u0/2}
++ {tin1} {vcm-u0/2} {tin1+tedge} {vcm-u1/2} {tin2} {vcm-u1/2} {tin2+tedge} {vcm-u2/2}
++ {tin3} {vcm-u2/2} {tin3+tedge} {vcm-u3/2} {tin4} {vcm-u3/2} {tin4+tedge} {vcm-vin4/2}
 + {tin5} {vcm-vin4/2} {tin5+tedge} {vcm-vin5/2} {tin6} {vcm-vin5/2} {tin6+tedge} {vcm-vin6/2}
 + {tin7} {vcm-vin6/2} {tin7+tedge} {vcm-vin7/2})
 rvinp vinp_source vinp 1k
@@ -114,6 +128,7 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .csparam tstop={tstop}
 .csparam per_input={per_input}
 .csparam conversions={conversions}
+.csparam first={part*inputs}
 .csparam vin0={vin0}
 .csparam vin1={vin1}
 .csparam vin2={vin2}
@@ -173,7 +188,8 @@ let vin_list[7] = vin7
 * fall of dvalid.
 let k = 0
 while k < conversions
-  let vin = vin_list[floor(k / per_input)]
+  let vin = vin_list[first + floor(k / per_input)]
+  let index = first * per_input + k
   let n = k + 1
   let residue = 1e30
   let read_time = 1e30
@@ -187,9 +203,9 @@ while k < conversions
   end
   if (residue < 1e29) & (dout < 1e29) & (mode_b < 1e29)
     if mode_b < half
-      echo "conversion $&k A $&vin $&dout $&residue"
+      echo "conversion $&index A $&vin $&dout $&residue"
     else
-      echo "conversion $&k B $&vin $&dout $&residue"
+      echo "conversion $&index B $&vin $&dout $&residue"
     end
   end
   let k = k + 1
@@ -203,7 +219,7 @@ end
 
 * loads, each source's own current: the pins' means over whole conversions, and each input's
 * net charge and charge moved while it is held for one conversion. The first conversion's
-* window starts in reset, so it is left out.
+* window of a part starts in reset, so it is left out.
 foreach pin vrefp vrefn vcm
   let mean = 1e30
   meas tran mean avg i(v$pin) from=$&tfirst to=$&tlast > /dev/null
@@ -226,7 +242,8 @@ while k < conversions
   meas tran gross_p integ moved_p from=$&window_start to=$&window_end > /dev/null
   meas tran gross_n integ moved_n from=$&window_start to=$&window_end > /dev/null
   if (net_p < 1e29) & (net_n < 1e29) & (gross_p < 1e29) & (gross_n < 1e29)
-    echo "input_charge $&k $&net_p $&net_n $&gross_p $&gross_n"
+    let index = first * per_input + k
+    echo "input_charge $&index $&net_p $&net_n $&gross_p $&gross_n"
   end
   let k = k + 1
 end

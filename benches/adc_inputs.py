@@ -7,8 +7,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from ikatrim.conversion import (  # noqa: E402
+    PARTS,
     CaptureError,
-    parse_log,
+    parse_parts,
+    part_logs,
     worst_code_error,
 )
 
@@ -22,9 +24,10 @@ def run_folder(runs, corner, input_set):
 
 
 def minutes(folder):
-    """Wall time from the run deck's writing to the log's last line."""
-    start = (folder / "run.sp").stat().st_mtime
-    end = (folder / "run.log").stat().st_mtime
+    """Wall time from the first part's deck to the last part's final line."""
+    parts = [folder / f"part{k}" for k in range(PARTS)]
+    start = min((part / "run.sp").stat().st_mtime for part in parts)
+    end = max((part / "run.log").stat().st_mtime for part in parts)
     return (end - start) / 60
 
 
@@ -48,13 +51,14 @@ def main():
         for corner in CORNERS:
             folder = run_folder(runs, corner, input_set)
             try:
-                text = (folder / "run.log").read_text(errors="replace")
+                texts = part_logs(folder)
+                text = "\n".join(texts)
                 took = minutes(folder)
             except OSError as error:
                 print(f"adc_inputs: {folder}: {error}", file=sys.stderr)
                 return 1
             try:
-                conversions, vref = parse_log(text, CONVERSIONS)
+                conversions, vref = parse_parts(texts, CONVERSIONS // PARTS)
                 worst, where = worst_code_error(conversions, vref)
                 rows.append((input_set, corner, f"{worst:.3f}", f"{where.vin:+.4f}, {where.mode}",
                              f"{took:.1f}"))
@@ -68,11 +72,11 @@ def main():
         "",
         f"Written by `make adc-inputs` (benches/adc_inputs.py) on {datetime.date.today()} from",
         "`signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at",
-        "input_set=1,2,3 -j 3`, three runs side by side, with the drawn core's extraction and the",
-        "other cells' schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds,",
+        "input_set=1,2,3 -j 3`, three runs side by side of two parts each, with the drawn core's and",
+        "SAR DAC's extractions and the other cells' schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds,",
         "set 2 inputs beside the thresholds and on the SAR's major carries, and set 3 inputs within",
         "0.3 mV of the SAR's further carries (S = 64, 192, 288, 320 and 448) under every sub-ADC",
-        "decision. Errors are in LSB' (1.042 mV at VIN), and the time is the wall time of the deck.",
+        "decision. Errors are in LSB' (1.042 mV at VIN), and the time is the wall time of a run.",
         "A run that stopped reads 'stopped', with the simulator's message.",
         "",
         ".. list-table::",

@@ -7,9 +7,11 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from ikatrim.conversion import (  # noqa: E402
+    PARTS,
     CaptureError,
     offset_removed_errors,
-    parse_log,
+    parse_parts,
+    part_logs,
     worst_code_error,
 )
 
@@ -27,8 +29,7 @@ def main():
     rows = []
     for folder in samples:
         try:
-            text = (folder / "run.log").read_text(errors="replace")
-            conversions, vref = parse_log(text, CONVERSIONS)
+            conversions, vref = parse_parts(part_logs(folder), CONVERSIONS // PARTS)
         except (OSError, CaptureError) as error:
             print(f"adc_mismatch: {folder.name}: {error}", file=sys.stderr)
             return 1
@@ -42,9 +43,9 @@ def main():
         "",
         f"Written by `make adc-mismatch` (benches/adc_mismatch.py) on {datetime.date.today()} from",
         "`signoff sim signoff/ikatrimadc.toml adc --corner typical --samples 3` at the typical",
-        "corner, with the drawn core's extraction and the other cells' schematics. Each sample's",
-        "offset is the mean of its eight code errors, and the last column is the largest error",
-        f"left once that offset is removed. Codes are in LSB' ({LSB_MV:.3f} mV at VIN).",
+        "corner, with the drawn core's and SAR DAC's extractions and the other cells' schematics.",
+        "Each sample's offset is the mean of its eight code errors, and the last column is the",
+        f"largest error left once that offset is removed. Codes are in LSB' ({LSB_MV:.3f} mV at VIN).",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -25,9 +25,9 @@ xload outp vssa cparasitic c=5f
 .csparam tread = {1/fclk-10n}
 .csparam tstop = {1/fclk}
 
-* Without gear and the tighter reltol, a decision near the threshold follows the time step (the
-* sub-adc threshold moved by up to 8 mV between steps of 1 ns and 5 ns). Without the 1 Tohm node
-* shunts a strobe close to the trip point can stop on 'timestep too small'.
+* Gear and a tight reltol keep the trip point from following the time step. At reltol 1e-4 a
+* strobe next to the trip point stopped on 'timestep too small' at fast_hot sample 1, which
+* 5e-5 and the 1 Tohm node shunts avoid (design notes).
 .option method=gear reltol=5e-5 rshunt=1e12
 
 .control

@@ -2,10 +2,14 @@
 
 from dataclasses import dataclass
 import math
+import pathlib
 import re
 
 SAMPLING_UNITS = 240
 MID_CODE = 512
+
+# the whole-macro bench runs its eight inputs as this many parts side by side
+PARTS = 2
 
 
 class CaptureError(ValueError):
@@ -38,8 +42,9 @@ def code_error(conversion, vref):
     return abs(conversion.dout / 4 - ideal_code(conversion.vin, vref))
 
 
-def parse_log(text, expected):
-    """Conversions and VREF from a bench log; any unreadable or missing line fails."""
+def parse_log(text, expected, first=0):
+    """Conversions first to first + expected - 1 and VREF from a bench log; any unreadable or
+    missing line fails."""
     conversions = []
     vref = None
     for line in text.splitlines():
@@ -63,12 +68,31 @@ def parse_log(text, expected):
     if vref is None or not math.isfinite(vref) or vref <= 0:
         raise CaptureError("no usable vref_v line")
     indices = sorted(c.index for c in conversions)
-    if indices != list(range(expected)):
-        raise CaptureError(f"expected conversions 0..{expected - 1}, found {indices}")
+    if indices != list(range(first, first + expected)):
+        raise CaptureError(f"expected conversions {first}..{first + expected - 1}, found {indices}")
     for conversion in conversions:
         if not (math.isfinite(conversion.vin) and math.isfinite(conversion.residue)):
             raise CaptureError(f"non-finite value in conversion {conversion.index}")
     return sorted(conversions, key=lambda c: c.index), vref
+
+
+def part_logs(folder, parts=PARTS):
+    """The logs of a whole-macro run's parts, part0/run.log onwards; a missing one fails."""
+    return [(pathlib.Path(folder) / f"part{k}" / "run.log").read_text(errors="replace")
+            for k in range(parts)]
+
+
+def parse_parts(texts, per_part):
+    """Conversions of a bench run in parts, part k holding conversions k * per_part onwards,
+    and VREF as the mean of the parts' means, which span equal windows."""
+    if not texts:
+        raise CaptureError("no parts")
+    conversions, vrefs = [], []
+    for part, text in enumerate(texts):
+        found, vref = parse_log(text, per_part, first=part * per_part)
+        conversions += found
+        vrefs.append(vref)
+    return conversions, sum(vrefs) / len(vrefs)
 
 
 def worst_code_error(conversions, vref):

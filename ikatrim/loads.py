@@ -38,8 +38,8 @@ class Loads:
         return max(worst.moved_p, worst.moved_n), worst
 
 
-def parse_loads(text, expected):
-    """Mean pin currents and the input charges of conversions 1 to expected - 1.
+def parse_loads(text, expected, first=0):
+    """Mean pin currents and the input charges of conversions first + 1 to first + expected - 1.
 
     The deck prints each source's own current, which is negative while the source delivers, so
     both are turned into the current and charge drawn from the source.
@@ -69,10 +69,22 @@ def parse_loads(text, expected):
     if missing:
         raise CaptureError(f"no load line for {', '.join(missing)}")
     indices = sorted(charge.index for charge in charges)
-    if indices != list(range(1, expected)):
-        raise CaptureError(f"expected input charges of conversions 1..{expected - 1}, found {indices}")
+    if indices != list(range(first + 1, first + expected)):
+        raise CaptureError(
+            f"expected input charges of conversions {first + 1}..{first + expected - 1}, found {indices}"
+        )
     values = list(currents.values())
     values += [v for c in charges for v in (c.net_p, c.net_n, c.moved_p, c.moved_n)]
     if not all(math.isfinite(value) for value in values):
         raise CaptureError("non-finite load value")
     return Loads(currents, sorted(charges, key=lambda c: c.index))
+
+
+def parse_load_parts(texts, per_part):
+    """Loads of a bench run in parts: the pins' currents as the mean of the parts' means, which
+    span equal windows, and the input charges of every part."""
+    if not texts:
+        raise CaptureError("no parts")
+    parts = [parse_loads(text, per_part, first=k * per_part) for k, text in enumerate(texts)]
+    currents = {pin: sum(part.currents[pin] for part in parts) / len(parts) for pin in PINS}
+    return Loads(currents, [charge for part in parts for charge in part.charges])

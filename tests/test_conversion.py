@@ -99,3 +99,35 @@ def test_offset_removed_sign_and_order(order):
 def test_offset_removed_empty_fails():
     with pytest.raises(CaptureError):
         offset_removed_errors([], 0.5)
+
+
+def test_parts_join_into_one_run():
+    from ikatrim.conversion import parse_parts
+
+    conversions, vref = parse_parts([read("adc_part0_good.txt"), read("adc_part1_good.txt")], 4)
+    assert [c.index for c in conversions] == list(range(8))
+    assert vref == pytest.approx(0.499)
+    assert conversions[4].dout == 2470 and conversions[4].mode == "A"
+
+
+def test_a_part_missing_a_conversion_fails():
+    from ikatrim.conversion import parse_parts
+
+    short = "\n".join(line for line in read("adc_part1_good.txt").splitlines()
+                      if not line.startswith("conversion 6"))
+    with pytest.raises(CaptureError, match="expected conversions 4..7"):
+        parse_parts([read("adc_part0_good.txt"), short], 4)
+    with pytest.raises(CaptureError, match="no parts"):
+        parse_parts([], 4)
+
+
+def test_the_logs_of_the_parts_are_read_in_order(tmp_path):
+    from ikatrim.conversion import part_logs
+
+    for k in range(2):
+        (tmp_path / f"part{k}").mkdir()
+        (tmp_path / f"part{k}" / "run.log").write_text(f"log {k}\n")
+    assert part_logs(tmp_path) == ["log 0\n", "log 1\n"]
+    (tmp_path / "part1" / "run.log").unlink()
+    with pytest.raises(OSError):
+        part_logs(tmp_path)
