@@ -224,6 +224,17 @@ Whole-macro run time
    run of f84e141, which took 20 min in all against 25 min for 0939c2c, so that run's load
    was lighter; by hand at slow_cold beside five other simulations it took 9 min 13 s.
 
+   With the SAR DAC's extraction in place of its schematic the bench took 11 min 1 s and 11 min
+   13 s at typical and slow_cold in the clean-clone CI run of 77483d8, and 9 min 22 s alone at
+   typical on 2026-12-21 (`signoff sim signoff/ikatrimadc.toml adc --corner typical`, 13,739
+   timepoints). Its cost is still device evaluation at the circuit's own edges, so the bench
+   now runs as two ngspice runs side by side (benches/adc_run.py), each from its own supply
+   ramp and reset: inputs 0 to 3 and inputs 4 to 7. The first part follows the single run
+   exactly up to its end, and the second starts input 4 from reset, whose code moved by one
+   LSB' (618.5 against 617.5, 0.17 LSB' from its ideal code). The corner then took 6 min 32 s
+   at typical with the same largest code error of 0.831 LSB' and the same loads, and 12 min
+   17 s of CPU against 9 min 20 s, since each part repeats the ramp and reset.
+
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
    stopped with 'timestep too small, trouble with node vrefp' 12.5 ns after 7.0 T, when the
@@ -752,3 +763,18 @@ Trim accuracy with the drawn SAR DAC (open)
    a trim estimate biased by the SAR's code errors; it was not traced. The trim row was met
    before the SAR DAC's extraction entered the decks, so it is not put in signoff/pending and
    CI fails until it is mended.
+
+CI over 30 minutes with the drawn SAR DAC
+   The clean-clone CI run of 77483d8 took 33 min 28 s. Its run folders show where the model
+   chain's time went: each of the 12 model runs characterised every block (about 6 to 9 min
+   under load, of which the settling deck took 150 s to 230 s), each of the 9 trim runs
+   repeated the same steps of its own corner and sample but three (110 s to 160 s), and each of
+   the 3 agreement runs repeated the nominal run's steps but two (about 160 s). The settling
+   remainder spread by under 6e-6 of the step across the samples of a corner (for example
+   -1.29e-5 to -1.89e-5 at fast_hot), under 0.01 LSB. Fix: every characterisation step is kept
+   under the hash of the deck that it simulates (header, cells and bench, comments left out),
+   so that the benches of one corner and sample run each step once between them, and a run
+   that finds a step held by another takes it up after its other steps. The settling deck runs
+   once a corner on the circuit without mismatch, and every sample of that corner reads it. A
+   trim run at typical then took 2 min 16 s with its own steps and 17 s when it found them
+   kept (`signoff sim signoff/ikatrimadc.toml trim --corner typical`, twice).
