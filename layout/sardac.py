@@ -18,11 +18,17 @@ ROW_BITS = {0: 8, 2: 8, 4: 8, 6: 8, 9: 8, 11: 8, 13: 8, 15: 8, 1: 7, 5: 7, 10: 7
 MIDDLE = [5, 4, 5, 3, 5, 4, 5, 2, 1, 5, 4, 5, 3, 5, 4, 5]
 
 # bottom-plate tracks on Metal3 under each row of plates, by slot from the plate's lower edge.
-# the smallest bits take the middle slots, which the fringe through the gaps between rows
-# reaches least
-SLOT_PITCH = 0.42
+# the first slot leaves each via's Metal4 pad clear of the shield under the gap below, and
+# five slots at the least Metal3 pitch then fill the plate
+SLOT_PITCH = 0.41
+TRACK_EDGE = 0.355
+TURN_STEP = 0.48
 MIDDLE_SLOTS = {5: 0, 4: 4, 3: 1, 2: 3, 1: 2, 0: 2}
 ROW_SLOT = 2
+
+# the top plates' TopMetal1 overhangs the outer plates by one gap, so that their outer edges
+# couple to it as much as the inner edges do
+OVERHANG = 0.85
 
 # ring unit over which the top plate leaves the array on TopMetal1
 EXIT_COLUMN = 2
@@ -388,7 +394,6 @@ class Sardac:
 
         # bottom plates down to their row's tracks on Metal3, which rise to Metal4 under the ring
         # plate and run out to their lanes in the channel
-        turn = u(0) + 0.5
         for a in range(16):
             r = a + 1
             units = {}
@@ -396,12 +401,17 @@ class Sardac:
                 units.setdefault(bit_of(a, k), []).append(k + 1)
             for bit, columns in units.items():
                 net = bottom + suffix(bit)
-                ty = snap(y(r) - PLATE + 0.1 + SLOT_PITCH * slot_of(a, bit))
+                slot = slot_of(a, bit)
+                ty = snap(y(r) - PLATE + TRACK_EDGE + SLOT_PITCH * slot)
                 for c in columns:
                     cx = x(u(c) + UNIT / 2)
                     kit.cut(cell, "Via3", cx, ty)
-                    box(cell, "Metal4", cx - 0.2, ty - 0.2, cx + 0.2, ty + 0.2)
+                    box(cell, "Metal4", cx - 0.25, ty - 0.145, cx + 0.25, ty + 0.145)
                     kit.cut(cell, "Via4", cx, ty)
+
+                # neighbouring slots turn a via pitch apart, since Magic joins Via3 cuts stacked
+                # at the minimum track pitch
+                turn = u(0) + 0.5 + TURN_STEP * (slot % 2)
                 rect("Metal3", turn - 0.15, ty - 0.1, u(max(columns)) + UNIT / 2 + 0.15, ty + 0.1)
                 kit.cut(cell, "Via3", x(turn), ty)
                 lane = self.spines[net][0]
@@ -409,9 +419,26 @@ class Sardac:
                 kit.cut(cell, "Via3", lane, ty)
                 self.array_tracks.setdefault(net, []).append(ty)
 
-        # top plates joined on TopMetal1, which reaches as far beyond the outer units as it does
-        # between units, and a strap out through the exit unit of the top ring row
-        margin = PLATE + 1.2
+        # vssa shield on Metal4 under every gap between plates, so that no bottom-plate track sees
+        # the TopMetal1 above a gap. without it the tracks near a plate's edge, and those that
+        # cross many gaps for few units, made their bits heavy. the strips reach the ring's Metal5
+        # at both ends, and the outer ones cover the TopMetal1 overhang
+        def gaps(at):
+            inner = [(at(k) + UNIT + PLATE, at(k + 1) - PLATE) for k in range(1, 16)]
+            outer = [(at(1) - PLATE - OVERHANG, at(1) - PLATE),
+                     (at(16) + UNIT + PLATE, at(16) + UNIT + PLATE + OVERHANG)]
+            return inner + outer
+
+        columns, rows = gaps(u), gaps(y)
+        for g1, g2 in columns:
+            rect("Metal4", g1, y(0), g2, y(17) + UNIT)
+            for r in (0, 17):
+                kit.cut(cell, "Via4", x((g1 + g2) / 2), y(r) + UNIT / 2)
+        for g1, g2 in rows:
+            rect("Metal4", columns[-2][0], g1, columns[-1][1], g2)
+
+        # top plates joined on TopMetal1, and a strap out through the exit unit of the top ring row
+        margin = PLATE + OVERHANG
         sheet_top = y(16) + UNIT + margin
         rect("TopMetal1", u(1) - margin, y(1) - margin, u(16) + UNIT + margin, sheet_top)
         strap = (u(EXIT_COLUMN) - 0.34, u(EXIT_COLUMN) + 1.49)
