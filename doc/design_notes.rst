@@ -752,3 +752,44 @@ Trim accuracy with the drawn SAR DAC (open)
    a trim estimate biased by the SAR's code errors; it was not traced. The trim row was met
    before the SAR DAC's extraction entered the decks, so it is not put in signoff/pending and
    CI fails until it is mended.
+
+SAR DAC units coupled unequally to the top plate
+   With the drawn array's extraction the trim estimate missed its limit ("Trim accuracy with the
+   drawn SAR DAC"). On the model, the same parameter set trimmed to 0.0003 % with ideal binary
+   SAR weights, to 0.0297 % with the extraction's systematic bit ratios alone and to 0.0056 %
+   with its random mismatch alone, so the systematic weights were the fault. The sardac_caps
+   deck on the typical extraction gave 2.5204 fF a unit for bit 8, 2.5182 fF for bits 7 and 6,
+   2.5280 fF for bit 5, 2.5415 fF for bit 4 and 2.5190 fF to 2.5261 fF for bits 3 to 0, and the
+   sar bench read dnl_lsb = 0.3254 at code 879. The excess sat in the extraction's
+   bottom-to-top capacitance (0.3504 fF a unit for bits 7 and 6, 0.3737 fF for bit 4). The
+   Metal3 bottom-plate tracks saw the top plates' TopMetal1 through the 0.85 um gaps between
+   the Metal5 plates, most where a track ran flush with a plate's edge (bit 5) or 0.47 um from
+   it (bit 4), and a track that crosses many gaps for few units (bits 2, 1 and 0) adds its
+   crossings to those units. Fix: a vssa shield on Metal4 under every gap inside the ring, each
+   column strip tied to the ring's Metal5 at both ends, with the tracks moved to 0.355 um from
+   the plate's edge at 0.41 um pitch so that their via pads clear it. With the shield alone,
+   bit 8 came out 0.0023 fF a unit heavy and the sar bench read 0.2793 LSB at code 751. An
+   extraction of the array with every plate left on a net of its own showed the cause. Each
+   plate edge that faces the ring took 9.2 aF more than an inner edge, because the TopMetal1
+   sheet overhung the outer plates by 1.2 um against a 0.85 um gap inside, and bit 8 holds
+   most of the outer units. The overhang is now one gap (0.85 um) and the outer shield strips
+   are as wide, after which every plate but the exit unit (20 aF more) read the same. At
+   typical the units are 2.4869 fF for bits 8 to 6 and 2.4854 fF to 2.4864 fF for bits 5 to 0,
+   the sar bench reads dnl_lsb = 0.0763 at code 470 (0.080 on the schematic), sar_ctop_p is
+   73.7 fF (59.1 fF before, 24 fF on the schematic) and the top-plate attenuation k is 0.8963
+   (0.9161 before). At slow_cold over 3 samples trim.delta_error_pct reads 0.00108 % to
+   0.00472 % (0.0344 % before), and the model bench's trim_error_pct 0.00365 % to 0.0138 %.
+   The shield adds bottom-plate capacitance to fixed nets, 299 fF a side against 105 fF, which
+   the residue drives while tracking. The stability deck's differential phase margin at
+   fast_hot fell from 68.2 deg to 65.8 deg (68.6 deg at typical), and the residue settles
+   within 0.0138 mV at fast_hot. Row strips on Metal3 in place of Metal4 lowered that load only
+   to 291 fF and strips narrower than the gap let the crossings see TopMetal1 again, so neither
+   was kept. Bits 5 to 3 remain 1.4 aF a unit lighter than bits 8 to 6, from the tracks under
+   the plates, which was left.
+
+Magic joined Via3 cuts at the least track pitch
+   With the five tracks of rows 7 and 8 at 0.41 um pitch, their Via3 cuts at the turn under the
+   ring, one above the other, made Magic's extraction join the five small bits of each side
+   into one net (LVS: 10 cap_cmim in the layout against 20 in the schematic), while KLayout's
+   connectivity of the same GDS kept them apart, and at 0.415 um pitch LVS passed. Fix: the
+   turns of the odd slots sit 0.48 um further out.
