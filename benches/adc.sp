@@ -5,8 +5,10 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 * Without gear, the 1 Tohm node shunts and the tighter reltol, the conversions stop on 'timestep
 * too small' in a comparator's regeneration. The shunts leak 1 pA per volt. ngspice lowers the
 * truncation tolerance to 1 once xspice devices are present, which tripled the timepoints and
-* still stopped at the sub-adc reset, so xtrtol puts back the usual 7.
-.option method=gear rshunt=1e12 reltol=5e-4 xtrtol=7
+* still stopped at the sub-adc reset, so xtrtol puts back the usual 7. At reltol 5e-4 the
+* floating top plates of the sar dac converge to only about 0.3 mV, and decisions within 0.8 mV
+* of the trip point came out either way, so reltol is 1e-4 (design notes).
+.option method=gear rshunt=1e12 reltol=1e-4 xtrtol=7
 
 * timing
 .param tclk={1/fclk}
@@ -19,12 +21,14 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 * the next: 1 gives eight conversions, 2 converts every input in both modes.
 .param per_input=1
 
-* The bench runs as two parts side by side (benches/adc_run.py), each from its own supply ramp
-* and reset: part 0 converts inputs 0 to 3 and part 1 inputs 4 to 7. With parts=1 one run
+* The bench runs as parts side by side (benches/adc_run.py), each from its own supply ramp and
+* reset: with four, inputs 0 and 1, 2 and 3, 4 and 5, and 6 and 7. With parts=1 one run
 * converts all eight, and part 0 follows it exactly up to its end.
 .param parts=1
 .param part=0
-.param inputs={8/parts}
+.param per_part={ceil(8/parts)}
+.param first={part*per_part}
+.param inputs={min(per_part, 8-first)}
 .param conversions={inputs*per_input}
 .param tlast={tfirst+conversions*tframe}
 .param tstop={tlast+3*tclk}
@@ -44,12 +48,17 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 .param vin6={input_set > 2.5 ? 0.1834 : input_set > 1.5 ? 0.2506 : input_set > 0.5 ? 0.1281 : 0.30}
 .param vin7={input_set > 2.5 ? 0.4501 : input_set > 1.5 ? 0.3839 : input_set > 0.5 ? 0.4127 : 0.49}
 
-* the inputs of this part in the order applied
-.param second={parts > 1.5 && part > 0.5 ? 1 : 0}
-.param u0={second > 0.5 ? vin4 : vin0}
-.param u1={second > 0.5 ? vin5 : vin1}
-.param u2={second > 0.5 ? vin6 : vin2}
-.param u3={second > 0.5 ? vin7 : vin3}
+* the inputs of this part in the order applied, the last one held beyond the set's end
+.func pick(i) {i < 0.5 ? vin0 : i < 1.5 ? vin1 : i < 2.5 ? vin2 : i < 3.5 ? vin3 : i < 4.5 ? vin4
++ : i < 5.5 ? vin5 : i < 6.5 ? vin6 : vin7}
+.param u0={pick(first)}
+.param u1={pick(first+1)}
+.param u2={pick(first+2)}
+.param u3={pick(first+3)}
+.param u4={pick(first+4)}
+.param u5={pick(first+5)}
+.param u6={pick(first+6)}
+.param u7={pick(first+7)}
 
 * Input i is applied 13 periods before the frame of its first conversion starts, in the amplify
 * phase of the conversion before, so it has settled long before its sampling phase at 7.5.
@@ -78,14 +87,14 @@ rvcm vcm_source vcm 50
 * differential input through 1 kohm a side
 vvinp vinp_source 0 pwl(0 0 {tramp} {vcm+u0/2}
 + {tin1} {vcm+u0/2} {tin1+tedge} {vcm+u1/2} {tin2} {vcm+u1/2} {tin2+tedge} {vcm+u2/2}
-+ {tin3} {vcm+u2/2} {tin3+tedge} {vcm+u3/2} {tin4} {vcm+u3/2} {tin4+tedge} {vcm+vin4/2}
-+ {tin5} {vcm+vin4/2} {tin5+tedge} {vcm+vin5/2} {tin6} {vcm+vin5/2} {tin6+tedge} {vcm+vin6/2}
-+ {tin7} {vcm+vin6/2} {tin7+tedge} {vcm+vin7/2})
++ {tin3} {vcm+u2/2} {tin3+tedge} {vcm+u3/2} {tin4} {vcm+u3/2} {tin4+tedge} {vcm+u4/2}
++ {tin5} {vcm+u4/2} {tin5+tedge} {vcm+u5/2} {tin6} {vcm+u5/2} {tin6+tedge} {vcm+u6/2}
++ {tin7} {vcm+u6/2} {tin7+tedge} {vcm+u7/2})
 vvinn vinn_source 0 pwl(0 0 {tramp} {vcm-u0/2}
 + {tin1} {vcm-u0/2} {tin1+tedge} {vcm-u1/2} {tin2} {vcm-u1/2} {tin2+tedge} {vcm-u2/2}
-+ {tin3} {vcm-u2/2} {tin3+tedge} {vcm-u3/2} {tin4} {vcm-u3/2} {tin4+tedge} {vcm-vin4/2}
-+ {tin5} {vcm-vin4/2} {tin5+tedge} {vcm-vin5/2} {tin6} {vcm-vin5/2} {tin6+tedge} {vcm-vin6/2}
-+ {tin7} {vcm-vin6/2} {tin7+tedge} {vcm-vin7/2})
++ {tin3} {vcm-u2/2} {tin3+tedge} {vcm-u3/2} {tin4} {vcm-u3/2} {tin4+tedge} {vcm-u4/2}
++ {tin5} {vcm-u4/2} {tin5+tedge} {vcm-u5/2} {tin6} {vcm-u5/2} {tin6+tedge} {vcm-u6/2}
++ {tin7} {vcm-u6/2} {tin7+tedge} {vcm-u7/2})
 rvinp vinp_source vinp 1k
 rvinn vinn_source vinn 1k
 
@@ -128,7 +137,7 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .csparam tstop={tstop}
 .csparam per_input={per_input}
 .csparam conversions={conversions}
-.csparam first={part*inputs}
+.csparam first={first}
 .csparam vin0={vin0}
 .csparam vin1={vin1}
 .csparam vin2={vin2}

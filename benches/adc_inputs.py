@@ -10,11 +10,11 @@ from ikatrim.conversion import (  # noqa: E402
     PARTS,
     CaptureError,
     parse_parts,
+    part_counts,
     part_logs,
     worst_code_error,
 )
 
-CONVERSIONS = 8
 CORNERS = ("typical", "slow_cold", "fast_hot")
 INPUT_SETS = (1, 2, 3)
 
@@ -58,7 +58,7 @@ def main():
                 print(f"adc_inputs: {folder}: {error}", file=sys.stderr)
                 return 1
             try:
-                conversions, vref = parse_parts(texts, CONVERSIONS // PARTS)
+                conversions, vref = parse_parts(texts, part_counts())
                 worst, where = worst_code_error(conversions, vref)
                 rows.append((input_set, corner, f"{worst:.3f}", f"{where.vin:+.4f}, {where.mode}",
                              f"{took:.1f}"))
@@ -72,11 +72,12 @@ def main():
         "",
         f"Written by `make adc-inputs` (benches/adc_inputs.py) on {datetime.date.today()} from",
         "`signoff sim signoff/ikatrimadc.toml adc --corner typical,slow_cold,fast_hot --at",
-        "input_set=1,2,3 -j 3`, three runs side by side of two parts each, with the drawn core's and",
-        "SAR DAC's extractions and the other cells' schematics. Set 1 holds four inputs within 3.5 mV of the sub-ADC thresholds,",
-        "set 2 inputs beside the thresholds and on the SAR's major carries, and set 3 inputs within",
-        "0.3 mV of the SAR's further carries (S = 64, 192, 288, 320 and 448) under every sub-ADC",
-        "decision. Errors are in LSB' (1.042 mV at VIN), and the time is the wall time of a run.",
+        "input_set=1,2,3 -j 3`, three runs side by side of four parts each, with the drawn",
+        "core's and SAR DAC's extractions and the other cells' schematics. Set 1 holds four inputs",
+        "within 3.5 mV of the sub-ADC thresholds, set 2 inputs beside the thresholds and on the",
+        "SAR's major carries, and set 3 inputs within 0.3 mV of the SAR's further carries (S = 64,",
+        "192, 288, 320 and 448) under every sub-ADC decision. Errors are in LSB' (1.042 mV at",
+        "VIN), and the time is the wall time of a run.",
         "A run that stopped reads 'stopped', with the simulator's message.",
         "",
         ".. list-table::",

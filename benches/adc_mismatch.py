@@ -7,15 +7,14 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from ikatrim.conversion import (  # noqa: E402
-    PARTS,
     CaptureError,
     offset_removed_errors,
     parse_parts,
+    part_counts,
     part_logs,
     worst_code_error,
 )
 
-CONVERSIONS = 8
 RUNS = pathlib.Path("build/signoff/ikatrimadc.sim.adc/spec/adc")
 LSB_MV = 500 / 480
 
@@ -29,7 +28,7 @@ def main():
     rows = []
     for folder in samples:
         try:
-            conversions, vref = parse_parts(part_logs(folder), CONVERSIONS // PARTS)
+            conversions, vref = parse_parts(part_logs(folder), part_counts())
         except (OSError, CaptureError) as error:
             print(f"adc_mismatch: {folder.name}: {error}", file=sys.stderr)
             return 1

@@ -17,6 +17,7 @@ from ikatrim.conversion import (  # noqa: E402
     code_error,
     ideal_code,
     parse_parts,
+    part_counts,
     worst_code_error,
 )
 from ikatrim.loads import parse_load_parts  # noqa: E402
@@ -24,8 +25,6 @@ from ikatrim.loads import parse_load_parts  # noqa: E402
 DECK = ROOT / "benches" / "adc.sp"
 TOP = ROOT / "spice" / "ikatrimadc.spice"
 COSIM = ROOT / "build" / "cosim" / "ikatrimadc_cosim.vvp"
-INPUTS = 8
-
 # the deck's own parameters that `signoff sim --at` may set
 SETTABLE = ("input_set", "per_input")
 
@@ -104,20 +103,21 @@ def run_parts(header, netlist, folder, values):
 
 
 def report(texts, per_input):
-    per_part = INPUTS * per_input // PARTS
-    conversions, vref = parse_parts(texts, per_part)
+    counts = [count * per_input for count in part_counts()]
+    conversions, vref = parse_parts(texts, counts)
     worst, _ = worst_code_error(conversions, vref)
-    loads = parse_load_parts(texts, per_part)
+    loads = parse_load_parts(texts, counts)
     figures = [parse_figures(text) for text in texts]
     for name in ("cm_reset_v", "idd_ua"):
         missing = [k for k, found in enumerate(figures) if name not in found]
         if missing:
             raise CaptureError(f"no {name} in part {missing[0]}")
 
-    # the parts' conversion windows are equally long, so their means average to the whole's
+    # each part's mean spans its own conversions, so the means are weighted by their number
     for part, found in enumerate(figures):
         print(f"part {part}: cm_reset_v = {found['cm_reset_v']:.5f}")
-    print(f"idd_ua = {sum(found['idd_ua'] for found in figures) / len(figures):.3f}")
+    idd = sum(found["idd_ua"] * count for found, count in zip(figures, counts)) / sum(counts)
+    print(f"idd_ua = {idd:.3f}")
     print(f"vref_v = {vref:.5f}")
 
     print("conversion mode vin_mv ideal dout/4 error_lsb residue_mv")

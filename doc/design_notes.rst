@@ -228,12 +228,13 @@ Whole-macro run time
    13 s at typical and slow_cold in the clean-clone CI run of 77483d8, and 9 min 22 s alone at
    typical on 2026-12-21 (`signoff sim signoff/ikatrimadc.toml adc --corner typical`, 13,739
    timepoints). Its cost is still device evaluation at the circuit's own edges, so the bench
-   now runs as two ngspice runs side by side (benches/adc_run.py), each from its own supply
-   ramp and reset: inputs 0 to 3 and inputs 4 to 7. The first part follows the single run
-   exactly up to its end, and the second starts input 4 from reset, whose code moved by one
-   LSB' (618.5 against 617.5, 0.17 LSB' from its ideal code). The corner then took 6 min 32 s
-   at typical with the same largest code error of 0.831 LSB' and the same loads, and 12 min
-   17 s of CPU against 9 min 20 s, since each part repeats the ramp and reset.
+   now runs as parts side by side (benches/adc_run.py), each from its own supply ramp and
+   reset. Part 0 follows the single run exactly up to its end, and a later part starts its
+   first input from reset: with two parts, input 4's code moved by one LSB' (618.5 against
+   617.5, 0.17 LSB' from its ideal code), and the corner took 6 min 32 s with the same largest
+   code error of 0.831 LSB' and 12 min 17 s of CPU against 9 min 20 s. The decks then needed
+   a tighter reltol (SAR decisions at reltol 5e-4, below), which costs about 1.4 times the
+   time, so the bench runs as four parts of two inputs each at reltol 1e-4.
 
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
@@ -777,7 +778,12 @@ CI over 30 minutes with the drawn SAR DAC
    that finds a step held by another takes it up after its other steps. The settling deck runs
    once a corner on the circuit without mismatch, and every sample of that corner reads it. A
    trim run at typical then took 2 min 16 s with its own steps and 17 s when it found them
-   kept (`signoff sim signoff/ikatrimadc.toml trim --corner typical`, twice).
+   kept (`signoff sim signoff/ikatrimadc.toml trim --corner typical`, twice). The same run's
+   folders show the other steps whose spread over the samples is too small to move a figure:
+   the sampling slope by 5 % of about 2e-4 (1e-5 of gain), the summing nodes' parasitics by
+   2 % of 66 fF (which meet only the OTA's finite gain), the tracking time constant by 0.1 %,
+   and the OTA's and comparator's noise estimates by 0.5 % and 5 %. Those steps (about 105 s
+   of each sample's run) also run once a corner without mismatch.
 
 SAR DAC units coupled unequally to the top plate
    With the drawn array's extraction the trim estimate missed its limit ("Trim accuracy with the
@@ -819,3 +825,20 @@ Magic joined Via3 cuts at the least track pitch
    into one net (LVS: 10 cap_cmim in the layout against 20 in the schematic), while KLayout's
    connectivity of the same GDS kept them apart, and at 0.415 um pitch LVS passed. Fix: the
    turns of the odd slots sit 0.48 um further out.
+
+SAR decisions at reltol 5e-4
+   With the gap shield in the SAR DAC the whole-macro bench at typical (two parts, reltol 5e-4)
+   converted +490 mV to 981.5 against 982.5 before, and the largest code error rose from 0.831
+   to 1.209 LSB', over the 1 LSB row. The top plates, saved in a run of the second part by hand,
+   showed why. Their differential voltage before each strobe followed the charge model with the
+   extracted capacitances within 0.33 mV, yet the comparator decided 0 at +0.785 mV in that
+   conversion and 1 at -0.78 mV in another. The comparator alone, strobed after a first
+   decision of either sign, showed no such memory (trip point +-0.02 mV after +-4 mV, reltol
+   5e-5). At reltol 5e-4 ngspice accepts an iterate within 0.3 mV of the plates' 0.6 V, and the
+   floating plates keep that error. With the same part at reltol 1e-4 the code came out at
+   982.5 again (0.21 LSB' from the ideal code), and at 2e-4 another code still moved by one
+   LSB'. Before the shield the SAR DAC's unequal weights had shifted these codes the other way,
+   which hid it. Fix: the whole-macro deck runs at reltol 1e-4. At 2e-4 the first part at
+   typical stopped on 'timestep too small' (trouble with node vrefp) 19 ns after a strobe, and
+   at 5e-4 the first part at slow_cold stopped at 13.17 us, while at 1e-4 the first part
+   converted at every corner (7.2 to 7.4 min each, four runs side by side).

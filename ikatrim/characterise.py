@@ -73,10 +73,11 @@ STEPS = (
 # equal in both cfcs modes at dc, so the trim needs none of them
 SKIPPABLE = ("settling", "tracking", "sampling")
 
-# Steps run on the corner's circuit without mismatch at every sample. The settling remainder
-# spread by under 6e-6 of the step across the samples of each corner (under 0.01 LSB), while
-# its run is the longest of a characterisation.
-CORNER_STEPS = ("settling",)
+# Steps run on the corner's circuit without mismatch at every sample, whose spread over the
+# samples moves no figure by 0.01 LSB: the settling remainder (under 6e-6 of the step), the
+# sampling slope (5 % of 2e-4), the summing nodes' parasitics (2 % of 66 fF, which meet the
+# ota's gain only), the tracking time constant (0.1 %) and the two noise estimates (5 %).
+CORNER_STEPS = ("settling", "sampling", "summing_node", "tracking", "ota_noise", "comp_noise")
 
 # Every run of a step is kept under the hash of what it simulates, so that the benches of one
 # corner and sample (model, trim, agree, sar) run each step once between them.

@@ -9,7 +9,17 @@ SAMPLING_UNITS = 240
 MID_CODE = 512
 
 # the whole-macro bench runs its eight inputs as this many parts side by side
-PARTS = 2
+PARTS = 4
+INPUTS = 8
+
+
+def part_counts(conversions=INPUTS, parts=PARTS):
+    """Conversions of each part: as many as the first parts can take, the rest in the last."""
+    each = -(-conversions // parts)
+    counts = [min(each, conversions - k * each) for k in range(parts)]
+    if min(counts) < 1:
+        raise ValueError(f"{conversions} conversions do not make {parts} parts")
+    return counts
 
 
 class CaptureError(ValueError):
@@ -82,17 +92,18 @@ def part_logs(folder, parts=PARTS):
             for k in range(parts)]
 
 
-def parse_parts(texts, per_part):
-    """Conversions of a bench run in parts, part k holding conversions k * per_part onwards,
-    and VREF as the mean of the parts' means, which span equal windows."""
-    if not texts:
-        raise CaptureError("no parts")
-    conversions, vrefs = [], []
-    for part, text in enumerate(texts):
-        found, vref = parse_log(text, per_part, first=part * per_part)
+def parse_parts(texts, counts):
+    """Conversions of a bench run in parts, part k holding counts[k] conversions after those of
+    the parts before it, and VREF as the mean of the parts' means weighted by their windows."""
+    if not texts or len(texts) != len(counts):
+        raise CaptureError(f"{len(texts)} part logs for {len(counts)} parts")
+    conversions, weighted, first = [], 0.0, 0
+    for text, count in zip(texts, counts):
+        found, vref = parse_log(text, count, first=first)
         conversions += found
-        vrefs.append(vref)
-    return conversions, sum(vrefs) / len(vrefs)
+        weighted += vref * count
+        first += count
+    return conversions, weighted / first
 
 
 def worst_code_error(conversions, vref):

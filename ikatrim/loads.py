@@ -80,11 +80,15 @@ def parse_loads(text, expected, first=0):
     return Loads(currents, sorted(charges, key=lambda c: c.index))
 
 
-def parse_load_parts(texts, per_part):
-    """Loads of a bench run in parts: the pins' currents as the mean of the parts' means, which
-    span equal windows, and the input charges of every part."""
-    if not texts:
-        raise CaptureError("no parts")
-    parts = [parse_loads(text, per_part, first=k * per_part) for k, text in enumerate(texts)]
-    currents = {pin: sum(part.currents[pin] for part in parts) / len(parts) for pin in PINS}
+def parse_load_parts(texts, counts):
+    """Loads of a bench run in parts: the pins' currents as the mean of the parts' means weighted
+    by their windows, and the input charges of every part."""
+    if not texts or len(texts) != len(counts):
+        raise CaptureError(f"{len(texts)} part logs for {len(counts)} parts")
+    parts, first = [], 0
+    for text, count in zip(texts, counts):
+        parts.append(parse_loads(text, count, first=first))
+        first += count
+    currents = {pin: sum(part.currents[pin] * count for part, count in zip(parts, counts)) / first
+                for pin in PINS}
     return Loads(currents, [charge for part in parts for charge in part.charges])

@@ -104,9 +104,12 @@ def test_offset_removed_empty_fails():
 def test_parts_join_into_one_run():
     from ikatrim.conversion import parse_parts
 
-    conversions, vref = parse_parts([read("adc_part0_good.txt"), read("adc_part1_good.txt")], 4)
+    conversions, vref = parse_parts([read("adc_part0_good.txt"), read("adc_part1_good.txt")], [4, 4])
     assert [c.index for c in conversions] == list(range(8))
     assert vref == pytest.approx(0.499)
+    uneven = read("adc_part1_good.txt").replace("vref_v = 0.498", "vref_v = 0.497")
+    _, vref = parse_parts([read("adc_part0_good.txt"), uneven], [4, 4])
+    assert vref == pytest.approx(0.4985)
     assert conversions[4].dout == 2470 and conversions[4].mode == "A"
 
 
@@ -116,18 +119,42 @@ def test_a_part_missing_a_conversion_fails():
     short = "\n".join(line for line in read("adc_part1_good.txt").splitlines()
                       if not line.startswith("conversion 6"))
     with pytest.raises(CaptureError, match="expected conversions 4..7"):
-        parse_parts([read("adc_part0_good.txt"), short], 4)
-    with pytest.raises(CaptureError, match="no parts"):
-        parse_parts([], 4)
+        parse_parts([read("adc_part0_good.txt"), short], [4, 4])
+    with pytest.raises(CaptureError, match="0 part logs for 2 parts"):
+        parse_parts([], [4, 4])
 
 
 def test_the_logs_of_the_parts_are_read_in_order(tmp_path):
     from ikatrim.conversion import part_logs
 
-    for k in range(2):
+    for k in range(3):
         (tmp_path / f"part{k}").mkdir()
         (tmp_path / f"part{k}" / "run.log").write_text(f"log {k}\n")
-    assert part_logs(tmp_path) == ["log 0\n", "log 1\n"]
+    assert part_logs(tmp_path, 3) == ["log 0\n", "log 1\n", "log 2\n"]
     (tmp_path / "part1" / "run.log").unlink()
     with pytest.raises(OSError):
         part_logs(tmp_path)
+
+
+def test_the_parts_split_eight_conversions_as_evenly_as_the_first_allow():
+    from ikatrim.conversion import part_counts
+
+    assert part_counts(8, 3) == [3, 3, 2]
+    assert part_counts(8, 2) == [4, 4]
+    assert part_counts(16, 3) == [6, 6, 4]
+    with pytest.raises(ValueError):
+        part_counts(8, 5)
+
+
+def log_of(indices, vref):
+    lines = [f"conversion {k} A 0.1 2000 0.1" for k in indices]
+    return "\n".join(lines + [f"vref_v = {vref}"]) + "\n"
+
+
+def test_a_part_s_window_weights_its_reference_in_either_order():
+    from ikatrim.conversion import parse_parts
+
+    _, vref = parse_parts([log_of(range(3), 0.5), log_of((3, 4), 0.4)], [3, 2])
+    assert vref == pytest.approx((3 * 0.5 + 2 * 0.4) / 5)
+    _, vref = parse_parts([log_of((0, 1), 0.4), log_of((2, 3, 4), 0.5)], [2, 3])
+    assert vref == pytest.approx((3 * 0.5 + 2 * 0.4) / 5)

@@ -60,7 +60,7 @@ def test_negative_charge_moved_fails():
 def test_parts_average_their_currents_and_keep_every_charge():
     from ikatrim.loads import parse_load_parts
 
-    loads = parse_load_parts([read("adc_part0_good.txt"), read("adc_part1_good.txt")], 4)
+    loads = parse_load_parts([read("adc_part0_good.txt"), read("adc_part1_good.txt")], [4, 4])
     assert loads.currents["vrefp"] == pytest.approx(12e-6)
     assert loads.currents["vrefn"] == pytest.approx(-10e-6)
     assert loads.currents["vcm"] == pytest.approx(0.0, abs=1e-15)
@@ -72,4 +72,4 @@ def test_parts_in_the_wrong_order_fail():
     from ikatrim.loads import parse_load_parts
 
     with pytest.raises(CaptureError, match="conversions 1..3"):
-        parse_load_parts([read("adc_part1_good.txt"), read("adc_part0_good.txt")], 4)
+        parse_load_parts([read("adc_part1_good.txt"), read("adc_part0_good.txt")], [4, 4])
