@@ -7,7 +7,9 @@ ikatrimadc whole macro with its logic: supply ramp, reset, eight dc inputs, cfcs
 * truncation tolerance to 1 once xspice devices are present, which tripled the timepoints and
 * still stopped at the sub-adc reset, so xtrtol puts back the usual 7. At reltol 5e-4 the
 * floating top plates of the sar dac converge to only about 0.3 mV, and decisions within 0.8 mV
-* of the trip point came out either way, so reltol is 1e-4 (design notes).
+* of the trip point came out either way, so reltol is 1e-4 (design notes). With it, a largest
+* step of 20 ns or 10 ns stopped one of the twelve runs of the three corners on 'timestep too
+* small' just after a sar strobe, and 15 ns converts all twelve.
 .option method=gear rshunt=1e12 reltol=1e-4 xtrtol=7
 
 * timing
@@ -150,7 +152,7 @@ xadc vinp vinn vrefp vrefn vcm phi1 phi1e phi2 dp dn modeb trk trke
 .csparam tframe={tframe}
 
 .control
-tran 1n $&tstop 0 20n uic
+tran 1n $&tstop 0 15n uic
 
 * no figures from a run that stopped short
 let end_time = time[length(time) - 1]

@@ -840,5 +840,12 @@ SAR decisions at reltol 5e-4
    LSB'. Before the shield the SAR DAC's unequal weights had shifted these codes the other way,
    which hid it. Fix: the whole-macro deck runs at reltol 1e-4. At 2e-4 the first part at
    typical stopped on 'timestep too small' (trouble with node vrefp) 19 ns after a strobe, and
-   at 5e-4 the first part at slow_cold stopped at 13.17 us, while at 1e-4 the first part
-   converted at every corner (7.2 to 7.4 min each, four runs side by side).
+   at 5e-4 the first part at slow_cold stopped at 13.17 us. At 1e-4 the bench in four parts
+   stopped once in the twelve runs of the three corners with a largest step of 20 ns (typical,
+   part 3, 13.65 us, 25 ns after a strobe), once with 10 ns (typical, part 2, 9.92 us, 46 ns
+   after the last strobe) and once with 5 ns (typical, part 1, 8.16 us), and at 7e-5 with 20 ns
+   the first part at slow_cold stopped at 5.92 us, at the end of tracking. With 15 ns all
+   twelve converted, with largest code errors of 0.316, 0.675 and 0.316 LSB' at typical,
+   slow_cold and fast_hot (runs by hand of the bench's own part decks, 24 runs side by side),
+   and the deck keeps that step. This is the simulator's hazard of "Near-balance stop traced
+   to the simulator": these settings avoid it on the bench's own inputs and do not remove it.
