@@ -31,11 +31,15 @@ def minutes(folder):
     return (end - start) / 60
 
 
-def stop_of(text):
-    """The simulator's own line on why the transient ended early, if it gave one."""
-    for line in text.splitlines():
-        if "Timestep too small" in line:
-            return line.strip().removeprefix("doAnalyses: TRAN:").strip()
+def stop_of(folder):
+    """The part that ended early and the simulator's own line on why, if it gave one."""
+    for k in range(PARTS):
+        for name in ("run.err", "run.log"):
+            path = folder / f"part{k}" / name
+            text = path.read_text(errors="replace") if path.exists() else ""
+            for line in text.splitlines():
+                if "Timestep too small" in line:
+                    return f"part {k}: " + line.strip().removeprefix("doAnalyses: TRAN:").strip()
     return "no conversions in the log"
 
 
@@ -52,7 +56,6 @@ def main():
             folder = run_folder(runs, corner, input_set)
             try:
                 texts = part_logs(folder)
-                text = "\n".join(texts)
                 took = minutes(folder)
             except OSError as error:
                 print(f"adc_inputs: {folder}: {error}", file=sys.stderr)
@@ -64,7 +67,7 @@ def main():
                              f"{took:.1f}"))
             except CaptureError:
                 failed += 1
-                rows.append((input_set, corner, "stopped", stop_of(text), f"{took:.1f}"))
+                rows.append((input_set, corner, "stopped", stop_of(folder), f"{took:.1f}"))
 
     lines = [
         "Whole macro on further input sets",
@@ -78,7 +81,7 @@ def main():
         "SAR's major carries, and set 3 inputs within 0.3 mV of the SAR's further carries (S = 64,",
         "192, 288, 320 and 448) under every sub-ADC decision. Errors are in LSB' (1.042 mV at",
         "VIN), and the time is the wall time of a run.",
-        "A run that stopped reads 'stopped', with the simulator's message.",
+        "A run that stopped reads 'stopped', with the part that stopped and the simulator's message.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
