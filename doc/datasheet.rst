@@ -154,29 +154,32 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of 68d55b5 on 2026-12-20 (doc/results.rst, generated from
+figure, from the clean-clone CI run of CIHASH on 2026-12-21 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
-extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme).
+extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme). The core and the SAR DAC are simulated
+from their extraction wherever a bench holds them.
 
 .. include:: results.rst
 
-Every binding row is met. The stretch row of 59 dB on SNDR is met at typical and slow_cold and
-missed at fast_hot, where one sign of Delta gives 58.99 dB.
+Every binding row is met. The stretch row of 59 dB on SNDR is met at slow_cold and missed at
+typical and fast_hot, where the drawn SAR DAC's weight errors (bits 6 and 7 are 0.37 fF short of
+their binary weight) cost about 0.4 dB.
 
 Simulating the macro
 --------------------
 
 A transient of the macro in ngspice with the kit's PSP models can stop on 'timestep too small'
-a few tens of nanoseconds after a SAR strobe, when the SAR comparator decides from near
-balance. Three of the six runs of the project's further input sets stopped this way
-(`make adc-inputs` on the extracted core and the other cells' schematics, doc/adc_inputs.rst,
-2026-12-21), while the sign-off's own eight inputs
-convert at every corner. Newton's iteration diverges to NaN while the latch regenerates, and
-ngspice retries every smaller step from that solution. Another reltol or largest step takes
-other time steps, which can pass that instant and stop at another. The design notes give the
-trace and what was tried.
+where a regenerating loop is crossed in a time step longer than its time constant: the SAR
+comparator's latch deciding from near balance, or the SAR DAC's break-before-make interlocks as
+the reference switches turn on. ngspice 45 raises every Newton iteration limit below 100 to 100
+and retries a failed step from its last iterate, and PSP103 has no voltage limiting, so one
+diverged iterate (NaN) ends the run; `make sarcomp-stop` shows it on the comparator alone. The
+sign-off's own eight inputs convert at every corner. Of nine runs of the project's further
+input sets (`make adc-inputs`, doc/adc_inputs.rst, before the SAR DAC was drawn), three
+stopped. Another reltol or largest step moves the time steps, which can pass one such instant
+and stop at another. The design notes give the trace and what was tried.
 
 Supply current, area and figure of merit
 ----------------------------------------
@@ -196,6 +199,9 @@ Supply current, area and figure of merit
    * - drawn core (mdac with ota and cmfb), bounding box
      - 20442 um2 (180.8 um x 113.1 um)
      - layout
+   * - drawn SAR DAC (both arrays, switches and drivers), bounding box
+     - 25448 um2 (162.0 um x 157.1 um)
+     - layout
    * - logic, standard cells after the stock flow
      - 19741 um2 at 37 % utilization
      - flow bench, CI run of 68d55b5
@@ -204,9 +210,52 @@ Supply current, area and figure of merit
      - 23.1 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
        9.56), CI run of 68d55b5
 
-The SAR DAC, the sub-ADC, the comparators, the bias and the steering decode are not drawn yet,
-so the macro's total area is not known. The logic's and the reference's currents were not
-simulated.
+The sub-ADC, the comparators, the bias and the steering decode are not drawn yet, so the
+macro's total area is not known. The logic draws 45.4 uW at 4 MHz (below), about twice the
+analog supply's power, which the figure of merit leaves out.
+
+Loads
+-----
+
+The reference, the common-mode source and the input driver are sized by the loads below, from
+the whole-macro bench (mean over whole conversions, the extracted core and SAR DAC) and the flow
+bench of the CI run of CIHASH. Each input's charge is that of a conversion following a 350 mV
+step of VIN; for a step of 30 mV the net charge is 3 fC to 5 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VREFP, mean current into the pin
+     - 3.25 uA
+     - 3.00 uA
+     - 3.54 uA
+   * - VREFN, mean current out of the pin
+     - 3.25 uA
+     - 3.02 uA
+     - 3.54 uA
+   * - VCM, mean current
+     - 0.002 uA
+     - -0.002 uA
+     - 0.006 uA
+   * - each input, net charge a conversion
+     - 132 fC
+     - 144 fC
+     - 119 fC
+   * - each input, charge moved a conversion
+     - 224 fC
+     - 212 fC
+     - 236 fC
+   * - logic at 4 MHz (routed, typical Liberty)
+     - 45.4 uW, of it 0.28 uW leakage
+     -
+     -
+
+The logic's power assumes the clock at 4 MHz, 0.28 transitions a period on the comparator's
+output and 0.03 on each sub-ADC output, with the trim word, the modes and reset held.
 
 Plots
 -----
@@ -232,3 +281,11 @@ Plots
 
    The drawn core: C1 and C2 arrays in common centroid with dummy rings at the sides, ota and
    cmfb on the axis, switches below (`make layout-png`).
+
+.. figure:: sardac_layout.png
+
+   The drawn SAR DAC: each side's 256 units of 1.15 um cmim on a 3.2 um pitch in a 16 x 16
+   array inside a ring of dummy units, every bit in common centroid about the array's centre,
+   bottom-plate tracks on Metal3 under the plates and the top plates joined on TopMetal1; the
+   two arrays mirrored about the bit slices, with the shared and top-plate slices above
+   (`make layout-png`).

@@ -220,8 +220,9 @@ Findings
 Findings on the built specification
 -----------------------------------
 
-None is mended yet. Each waits for its part or run, which stands in signoff/pending under the
-key named in the last column; R25's cause is found and written in the design notes.
+R23, R24, R26, R27, R28 and R33 are mended, R25 is traced to the simulator and stands open, and
+R29 to R32 wait for their parts. Each open one stands in signoff/pending under the key named in
+the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
 
 .. list-table::
    :header-rows: 1
@@ -236,43 +237,53 @@ key named in the last column; R25's cause is found and written in the design not
      - The corner offset and threshold rows run samples 1 to 3, whose spread is eight times
        smaller than that of eight samples at typical.
      - own rows, offset budget
-     - Eight samples at every corner for those decks, and the corner budget on them.
-     - Open (offset-samples-corners).
+     - Eight samples at every corner for mdac_offset, sarcomp_offset and subadc_thresholds,
+       and offset_budget_corners_mv on them. The threshold deck stopped once in 24 runs and
+       runs at reltol 5e-5 (design notes).
+     - The *_corners rows and offset_budget_corners_mv (CI).
    * - R24
      - At fast_hot the residue is 0.15 % short of the capacitor ratio and the model carries a
        third of it.
      - margin (agreement, conversion)
-     - Find the cause and mend it in the circuit, or carry it in the model.
-     - Open (stage-gain-fast-hot).
+     - Traced with hold decks of 48 periods to a charge that the reset switches leave on the
+       floating summing nodes as phi1e falls, which grows with the sampled input (design
+       notes, "Residue short of the capacitor ratio at fast_hot"). It is physics of the
+       sampling network, so the model carries it (sampling_slope, from benches/char/
+       sampling.sp). The agree deck samples for 8.5 periods, and the settling bench prints the
+       residue after 40 periods beside its 10-period value.
+     - model_agreement (CI). conversion_corners stays at 1.23 LSB at fast_hot, one SAR
+       decision at a code edge.
    * - R25
      - The whole-macro bench stopped on 'timestep too small' with the deck's second set of
        inputs at typical, 25 ns into a SAR strobe.
      - main function cannot run
-     - Cause found, not mended. Newton's iteration diverges to NaN in the SAR comparator's
-       regenerating latch and ngspice retries every smaller step from it (design notes,
-       "Whole-macro run stopped in a near-balance decision"). No solver setting or cell
-       change that was tried removes it, and a second transient after a stop leaves the
-       bench's rows unmeasured in signoff.
-     - Open (adc-inputs). `make adc-inputs` runs the second set and a third (inputs beside
-       the sub-ADC thresholds and on the SAR's major carries) at every corner and records
-       them, stops too, in doc/adc_inputs.rst.
+     - Traced to the simulator: ngspice 45 raises every iteration limit below 100 to 100 and
+       retries a failed step from its last iterate, and the kit's PSP103 has no voltage
+       limiting, so a latch regenerating across a long step drives Newton to NaN for good
+       (design notes, "Near-balance stop traced to the simulator", `make sarcomp-stop`). The
+       SAR comparator's tail no longer takes the clock, which ends its kick above the supply
+       and thins the stops, and the SAR DAC's delay edge is squared.
+     - Open (adc-inputs, with a reason starting 'tool:'). `make adc-inputs` records three
+       further sets at every corner, stops included, in doc/adc_inputs.rst.
    * - R26
      - The whole-macro bench and CI sit at their time limits before more is drawn.
      - run time
-     - CPU savings at their causes before the SAR DAC's extraction is added.
-     - Open, with layout-sardac.
+     - About 12 CPU-minutes a CI run saved in the model chain (mdac_offset's reset periods,
+       the tracking deck's step, the density sine only in the run without mismatch). The
+       whole-macro bench is unchanged; its profile and the leads left are in the design notes.
+     - The run times of CI in the README.
    * - R27
      - The datasheet lacks the reference and input loads and the logic's power.
      - integration
-     - The adc bench prints the reference currents and input charge, the flow bench the
-       logic's power.
-     - Open (datasheet-loads).
+     - The adc bench prints the mean currents of VREFP, VREFN and VCM and each input's
+       charge a conversion, the flow bench the logic's power at 4 MHz with its activity.
+     - The datasheet's table of loads (CI).
    * - R28
      - Faults that patch a drawn cell's schematic stop reaching the decks.
      - check cannot fail
-     - Aim such faults at the layout scripts.
-     - Open, with layout-sardac (the two sardac faults still patch its schematic, which the
-       decks simulate while it is not drawn).
+     - The SAR DAC's interlock and MSB faults patch layout/sardac.py. A unit on the wrong bit
+       line is a third fault, caught by sardac's LVS.
+     - The faults groups of ikatrimadc and sardac (CI).
    * - R29, R30, R31
      - The planned dither bit is the next conversion's mode, a loop on the rounded output
        parks up to 0.2 % from Delta, and 2^16 conversions cannot reach 0.02 %.
@@ -287,8 +298,10 @@ key named in the last column; R25's cause is found and written in the design not
    * - R33
      - The stability deck's SAR load is one lumped capacitor a side, half the real load.
      - binding row (stability)
-     - The deck holds the sardac itself in tracking.
-     - Open (stb-sardac-load).
+     - The deck holds the sardac itself in tracking, and its tracking switches scale with
+       their bit's weight. The drawn array added some 150 fF a side, which took fast_hot to
+       59.6 deg, and the OTA's nulling resistors went from 13 to 26 kohm.
+     - stability_differential and residue_settling on the extracted core and SAR DAC (CI).
 
 Budgets after R11
 -----------------
