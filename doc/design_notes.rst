@@ -224,6 +224,17 @@ Whole-macro run time
    run of f84e141, which took 20 min in all against 25 min for 0939c2c, so that run's load
    was lighter; by hand at slow_cold beside five other simulations it took 9 min 13 s.
 
+   With the SAR DAC's extraction in place of its schematic the bench took 11 min 1 s and 11 min
+   13 s at typical and slow_cold in the clean-clone CI run of 77483d8, and 9 min 22 s alone at
+   typical on 2026-12-21 (`signoff sim signoff/ikatrimadc.toml adc --corner typical`, 13,739
+   timepoints). Its cost is still device evaluation at the circuit's own edges, so the bench
+   now runs as two ngspice runs side by side (benches/adc_run.py), each from its own supply
+   ramp and reset: inputs 0 to 3 and inputs 4 to 7. The first part follows the single run
+   exactly up to its end, and the second starts input 4 from reset, whose code moved by one
+   LSB' (618.5 against 617.5, 0.17 LSB' from its ideal code). The corner then took 6 min 32 s
+   at typical with the same largest code error of 0.831 LSB' and the same loads, and 12 min
+   17 s of CPU against 9 min 20 s, since each part repeats the ramp and reset.
+
 Reference kick at the first SAR setting
    In one of three mismatch samples at typical (`make adc-mismatch`) the whole-macro run
    stopped with 'timestep too small, trouble with node vrefp' 12.5 ns after 7.0 T, when the
@@ -739,3 +750,72 @@ Whole-macro run at typical stopped with the drawn SAR DAC
    slow_cold at 23.77 us in both drawings. The stop is the simulator's hazard of
    "Near-balance stop traced to the simulator" met in another regenerating loop; these changes
    avoid it on the bench's own inputs and do not remove it.
+
+Trim accuracy with the drawn SAR DAC
+   The clean-clone CI run of 77483d8, the first with the SAR DAC's extraction in every deck and
+   characterisation to run every row, ended SIGNOFF FAIL on ikatrimadc after 33 min 28 s:
+   trim_accuracy read up to 0.0344 % at slow_cold in sample 2 (9 values from 0.00017 % to
+   0.0344 %, 2 over the 0.02 % limit) and trim_error_forced up to 0.0469 % (11 of 18 over).
+   Every other configuration ended SIGNOFF PASS, and the whole-macro bench took 11 min 1 s and
+   11 min 13 s at typical and slow_cold under that run's load. The extracted array's units are
+   2.52 fF against 2.17 fF and bits 6 and 7 fall 0.37 fF short of their binary weight
+   (sar_dnl_model 0.325 LSB against 0.080 LSB on the schematic). The trim row was met before
+   the SAR DAC's extraction entered the decks, so it was not put in signoff/pending. The cause
+   was traced to the array's unequal units and mended in the layout (SAR DAC units coupled
+   unequally to the top plate).
+
+CI over 30 minutes with the drawn SAR DAC
+   The clean-clone CI run of 77483d8 took 33 min 28 s. Its run folders show where the model
+   chain's time went: each of the 12 model runs characterised every block (about 6 to 9 min
+   under load, of which the settling deck took 150 s to 230 s), each of the 9 trim runs
+   repeated the same steps of its own corner and sample but three (110 s to 160 s), and each of
+   the 3 agreement runs repeated the nominal run's steps but two (about 160 s). The settling
+   remainder spread by under 6e-6 of the step across the samples of a corner (for example
+   -1.29e-5 to -1.89e-5 at fast_hot), under 0.01 LSB. Fix: every characterisation step is kept
+   under the hash of the deck that it simulates (header, cells and bench, comments left out),
+   so that the benches of one corner and sample run each step once between them, and a run
+   that finds a step held by another takes it up after its other steps. The settling deck runs
+   once a corner on the circuit without mismatch, and every sample of that corner reads it. A
+   trim run at typical then took 2 min 16 s with its own steps and 17 s when it found them
+   kept (`signoff sim signoff/ikatrimadc.toml trim --corner typical`, twice).
+
+SAR DAC units coupled unequally to the top plate
+   With the drawn array's extraction the trim estimate missed its limit ("Trim accuracy with the
+   drawn SAR DAC"). On the model, the same parameter set trimmed to 0.0003 % with ideal binary
+   SAR weights, to 0.0297 % with the extraction's systematic bit ratios alone and to 0.0056 %
+   with its random mismatch alone, so the systematic weights were the fault. The sardac_caps
+   deck on the typical extraction gave 2.5204 fF a unit for bit 8, 2.5182 fF for bits 7 and 6,
+   2.5280 fF for bit 5, 2.5415 fF for bit 4 and 2.5190 fF to 2.5261 fF for bits 3 to 0, and the
+   sar bench read dnl_lsb = 0.3254 at code 879. The excess sat in the extraction's
+   bottom-to-top capacitance (0.3504 fF a unit for bits 7 and 6, 0.3737 fF for bit 4). The
+   Metal3 bottom-plate tracks saw the top plates' TopMetal1 through the 0.85 um gaps between
+   the Metal5 plates, most where a track ran flush with a plate's edge (bit 5) or 0.47 um from
+   it (bit 4), and a track that crosses many gaps for few units (bits 2, 1 and 0) adds its
+   crossings to those units. Fix: a vssa shield on Metal4 under every gap inside the ring, each
+   column strip tied to the ring's Metal5 at both ends, with the tracks moved to 0.355 um from
+   the plate's edge at 0.41 um pitch so that their via pads clear it. With the shield alone,
+   bit 8 came out 0.0023 fF a unit heavy and the sar bench read 0.2793 LSB at code 751. An
+   extraction of the array with every plate left on a net of its own showed the cause. Each
+   plate edge that faces the ring took 9.2 aF more than an inner edge, because the TopMetal1
+   sheet overhung the outer plates by 1.2 um against a 0.85 um gap inside, and bit 8 holds
+   most of the outer units. The overhang is now one gap (0.85 um) and the outer shield strips
+   are as wide, after which every plate but the exit unit (20 aF more) read the same. At
+   typical the units are 2.4869 fF for bits 8 to 6 and 2.4854 fF to 2.4864 fF for bits 5 to 0,
+   the sar bench reads dnl_lsb = 0.0763 at code 470 (0.080 on the schematic), sar_ctop_p is
+   73.7 fF (59.1 fF before, 24 fF on the schematic) and the top-plate attenuation k is 0.8963
+   (0.9161 before). At slow_cold over 3 samples trim.delta_error_pct reads 0.00108 % to
+   0.00472 % (0.0344 % before), and the model bench's trim_error_pct 0.00365 % to 0.0138 %.
+   The shield adds bottom-plate capacitance to fixed nets, 299 fF a side against 105 fF, which
+   the residue drives while tracking. The stability deck's differential phase margin at
+   fast_hot fell from 68.2 deg to 65.8 deg (68.6 deg at typical), and the residue settles
+   within 0.0138 mV at fast_hot. Row strips on Metal3 in place of Metal4 lowered that load only
+   to 291 fF and strips narrower than the gap let the crossings see TopMetal1 again, so neither
+   was kept. Bits 5 to 3 remain 1.4 aF a unit lighter than bits 8 to 6, from the tracks under
+   the plates, which was left.
+
+Magic joined Via3 cuts at the least track pitch
+   With the five tracks of rows 7 and 8 at 0.41 um pitch, their Via3 cuts at the turn under the
+   ring, one above the other, made Magic's extraction join the five small bits of each side
+   into one net (LVS: 10 cap_cmim in the layout against 20 in the schematic), while KLayout's
+   connectivity of the same GDS kept them apart, and at 0.415 um pitch LVS passed. Fix: the
+   turns of the odd slots sit 0.48 um further out.
