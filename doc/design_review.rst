@@ -268,10 +268,13 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
    * - R26
      - The whole-macro bench and CI sit at their time limits before more is drawn.
      - run time
-     - About 12 CPU-minutes a CI run saved in the model chain (mdac_offset's reset periods,
-       the tracking deck's step, the density sine only in the run without mismatch). The
-       whole-macro bench is unchanged; its profile and the leads left are in the design notes.
-     - The run times of CI in the README.
+     - The model chain: mdac_offset's reset periods, the tracking deck's step, the density
+       sine only in the run without mismatch, every characterisation step run once for the
+       benches of a corner and sample, and the settling deck once a corner on the circuit
+       without mismatch (design notes, "CI over 30 minutes with the drawn SAR DAC"). The
+       whole-macro bench runs as two parts side by side, four inputs each ("Whole-macro run
+       time").
+     - The run times of CI in the README (CI).
    * - R27
      - The datasheet lacks the reference and input loads and the logic's power.
      - integration
