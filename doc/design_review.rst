@@ -251,8 +251,9 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
        sampling network, so the model carries it (sampling_slope, from benches/char/
        sampling.sp). The agree deck samples for 8.5 periods, and the settling bench prints the
        residue after 40 periods beside its 10-period value.
-     - model_agreement (CI). conversion_corners stays at 1.23 LSB at fast_hot, one SAR
-       decision at a code edge.
+     - model_agreement (CI). The SAR decisions at fast_hot's code edges came from the whole-
+       macro deck's reltol (R26 and design notes, "SAR decisions at reltol 5e-4"), and
+       conversion_corners reads CONVFH at fast_hot (CI).
    * - R25
      - The whole-macro bench stopped on 'timestep too small' with the deck's second set of
        inputs at typical, 25 ns into a SAR strobe.
@@ -262,7 +263,9 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
        limiting, so a latch regenerating across a long step drives Newton to NaN for good
        (design notes, "Near-balance stop traced to the simulator", `make sarcomp-stop`). The
        SAR comparator's tail no longer takes the clock, which ends its kick above the supply
-       and thins the stops, and the SAR DAC's delay edge is squared.
+       and thins the stops, and the SAR DAC's delay edge is squared. The whole-macro deck runs
+       at reltol 1e-4 with a largest step of 15 ns, with which the bench's own inputs convert
+       at every corner; 20, 10 and 5 ns each stopped one of its twelve runs.
      - Open (adc-inputs, with a reason starting 'tool:'). `make adc-inputs` records three
        further sets at every corner, stops included, in doc/adc_inputs.rst.
    * - R26
@@ -271,9 +274,10 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
      - The model chain: mdac_offset's reset periods, the tracking deck's step, the density
        sine only in the run without mismatch, every characterisation step run once for the
        benches of a corner and sample, and the settling deck once a corner on the circuit
-       without mismatch (design notes, "CI over 30 minutes with the drawn SAR DAC"). The
-       whole-macro bench runs as two parts side by side, four inputs each ("Whole-macro run
-       time").
+       without mismatch, as do the other steps whose sample spread moves no figure (design
+       notes, "CI over 30 minutes with the drawn SAR DAC"). The whole-macro bench runs as four
+       parts side by side, two inputs each ("Whole-macro run time"), which pays for its reltol
+       of 1e-4.
      - The run times of CI in the README (CI).
    * - R27
      - The datasheet lacks the reference and input loads and the logic's power.
@@ -303,7 +307,9 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
      - binding row (stability)
      - The deck holds the sardac itself in tracking, and its tracking switches scale with
        their bit's weight. The drawn array added some 150 fF a side, which took fast_hot to
-       59.6 deg, and the OTA's nulling resistors went from 13 to 26 kohm.
+       59.6 deg, and the OTA's nulling resistors went from 13 to 26 kohm. The array's gap
+       shield later added about 200 fF a side of bottom-plate load, and the margin reads
+       STBFH deg at fast_hot (CI).
      - stability_differential and residue_settling on the extracted core and SAR DAC (CI).
 
 Budgets after R11

@@ -26,8 +26,11 @@ whole macro converts with its RTL in ngspice. The core (mdac with its ota and cm
 DAC are drawn from the kit's PCells, pass DRC and LVS in their own configurations, and every
 bench that holds them simulates their capacitance extraction. The other cells (bias, steer,
 subadc, sarcomp) are simulated from their schematics with estimated wire loads. The
-real-number model takes every parameter from block simulations at the same corner and mismatch
-sample, the SAR weights and top-plate attenuation from the extracted SAR DAC. The figures below
+real-number model takes its parameters from block simulations at the same corner and mismatch
+sample, the SAR weights and top-plate attenuation from the extracted SAR DAC. Settling,
+sampling slope, summing-node parasitics, tracking and the two noise estimates are simulated
+once a corner without mismatch, since their spread over the samples moves no figure by 0.01
+LSB (design notes, "CI over 30 minutes with the drawn SAR DAC"). The figures below
 were printed by `signoff run` in `make test` (`.ci/run` on a clean clone of CIHASH on
 2026-12-21, CITIME in all), where every configuration ends SIGNOFF PASS. The schematic rows of
 the drawn cells come from `signoff sim ... --schematic` on the same cells on 2026-12-21 (not
@@ -60,25 +63,31 @@ doc/datasheet.rst has every row with its samples.
 
 Every binding row is met. signoff/pending holds no row of the sign-off; it lists the parts of
 the plan not built yet (the other cells and the top drawn, background calibration and their
-planted faults) and the simulator's stops on other inputs (below). The stretch rows on SNDR
-and DNL moved with the drawn SAR DAC, whose units carry 2.52 fF of extracted capacitance
-against 2.17 fF on the schematic and whose bits 6 and 7 fall 0.37 fF short of their binary
-weight: the SNDR stretch row is missed at typical and fast_hot, and dnl_stretch reads 0.36 to
-0.38 LSB of its 0.5. The supply current at slow_cold and fast_hot is the whole-macro bench's
-figure at those corners in the same run (the row judges typical).
+planted faults) and the simulator's stops on other inputs (below). STRETCHNOTE The supply
+current at slow_cold and fast_hot is the whole-macro bench's figure at those corners in the
+same run (the row judges typical).
 
-With the drawn SAR DAC two changes were needed. Its array loads the residue with about 150 fF a
-side more than its schematic, which took the phase margin at fast_hot to 59.6 deg, so the OTA's
-nulling resistors went from 13 kohm to 26 kohm (rppd folded once). Its SAR weights moved as
-below (p side, from the sar bench's characterisation at typical):
+With the drawn SAR DAC three changes were needed. Its array loads the residue with about 150 fF
+a side more than its schematic, which took the phase margin at fast_hot to 59.6 deg, so the
+OTA's nulling resistors went from 13 kohm to 26 kohm (rppd folded once). Its first drawing
+gave the units of bits 4 and 5 more capacitance to the top plate than those of bits 6 to 8,
+from bottom-plate tracks near the gaps between the plates and a top-plate sheet that overhung
+the outer units, which left the SAR a DNL of 0.33 LSB at every 64th code and the trim estimate
+0.034 % off. A vssa shield on Metal4 under every gap and a sheet that overhangs by one gap now
+make every unit alike within 1.5 aF (design notes, "SAR DAC units coupled unequally to the top
+plate"), at the cost of about 200 fF a side more bottom-plate load on the residue. Finally the
+whole-macro deck runs at reltol 1e-4, because at 5e-4 the floating top plates converged only
+to about 0.3 mV and SAR decisions within 0.8 mV of the trip point came out either way ("SAR
+decisions at reltol 5e-4"). The SAR weights moved as below (p side, from the sar bench's
+characterisation at typical):
 
 | | bit 8 | bit 7 | bit 6 | bit 5 | bit 1 | hold bank | top plate to ground | total |
 |---|---|---|---|---|---|---|---|---|
 | schematic | 277.47 fF | 138.74 fF | 69.37 fF | 34.68 fF | 2.17 fF | 34.68 fF | 23.6 fF | 578.5 fF |
-| extracted | 322.61 fF | 161.16 fF | 80.58 fF | 40.45 fF | 2.53 fF | 41.22 fF | 59.1 fF | 704.4 fF |
+| extracted | 318.33 fF | 159.16 fF | 79.58 fF | 39.77 fF | 2.49 fF | 40.54 fF | 73.7 fF | 710.3 fF |
 
 The array's share of the top plate's capacitance, the attenuation that the model applies, went
-from 0.959 to 0.916. The tracking switches scale with their bit's weight down to the kit's
+from 0.959 to 0.896. The tracking switches scale with their bit's weight down to the kit's
 minimum width, and the SAR comparator's long tail no longer takes the clock on its gate, which
 had kicked its tail node to 1.93 V at each strobe.
 
