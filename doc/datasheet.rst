@@ -286,6 +286,6 @@ Plots
 
    The drawn SAR DAC: each side's 256 units of 1.15 um cmim on a 3.2 um pitch in a 16 x 16
    array inside a ring of dummy units, every bit in common centroid about the array's centre,
-   bottom-plate tracks on Metal3 under the plates and the top plates joined on TopMetal1; the
-   two arrays mirrored about the bit slices, with the shared and top-plate slices above
-   (`make layout-png`).
+   bottom-plate tracks on Metal3 under the plates, a vssa shield on Metal4 under every gap
+   between the plates and the top plates joined on TopMetal1; the two arrays mirrored about
+   the bit slices, with the shared and top-plate slices above (`make layout-png`).
