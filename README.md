@@ -157,7 +157,8 @@ that starts 'tool:'.
 ## Use
 
 Set up and run the main job, the whole macro on transistors with its RTL converting eight DC
-inputs at the typical corner, alternating between CFCS modes A and B:
+inputs at the typical corner, alternating between CFCS modes A and B (benches/adc_run.py runs
+benches/adc.sp as four ngspice runs side by side, two inputs each, on four cores):
 
     make setup && make adc
 
@@ -198,7 +199,7 @@ every row at each corner with its source, with the plots of the model and the dr
 |---|---|
 | spice/ | one cell a file: bias, ota, cmfb, steer, mdac, subcomp, subadc, sarcomp, sardac and the top ikatrimadc |
 | layout/ | the KLayout scripts that draw ota, cmfb, mdac and sardac from the kit's PCells |
-| benches/ | ngspice decks of the transistor rows, the model's characterisation decks (char/), and the logic and flow bench scripts |
+| benches/ | ngspice decks of the transistor rows, the whole-macro bench's runner, the model's characterisation decks (char/), and the logic and flow bench scripts |
 | crossed/ | the crossed-corner configuration and its run script |
 | rtl/ | logic in SystemVerilog |
 | tb/ | the co-simulation wrapper of the logic for ngspice's d_cosim, the logic's self-checking bench and its reset test |
