@@ -785,6 +785,17 @@ CI over 30 minutes with the drawn SAR DAC
    and the OTA's and comparator's noise estimates by 0.5 % and 5 %. Those steps (about 105 s
    of each sample's run) also run once a corner without mismatch.
 
+   The clean-clone CI run of f974ba3, with these savings, the SAR DAC's gap shield and the
+   whole-macro bench in four parts at reltol 1e-4, ended SIGNOFF PASS on all five
+   configurations after 32 min 10 s (230 CPU-minutes of user time). The model, trim and
+   agreement benches took 63, 5 and 32 run-minutes against 95, 20 and 30 in the run of
+   77483d8, but the whole-macro bench's parts doubled its CPU, and under that load it took
+   12.6, 13.3 and 11.6 min a corner and the agreement bench 10.4 to 10.8 min. The run is bound
+   by CPU throughout, so the 30-minute and 10-minute aims remain open. Left to try: the mdac
+   configuration's own row runs the 5-minute settling deck that ikatrimadc also runs, where a
+   short row on the cell alone would do, and the agreement and settling decks (about 60
+   run-minutes) have not been profiled.
+
 SAR DAC units coupled unequally to the top plate
    With the drawn array's extraction the trim estimate missed its limit ("Trim accuracy with the
    drawn SAR DAC"). On the model, the same parameter set trimmed to 0.0003 % with ideal binary

@@ -31,29 +31,29 @@ sample, the SAR weights and top-plate attenuation from the extracted SAR DAC. Se
 sampling slope, summing-node parasitics, tracking and the two noise estimates are simulated
 once a corner without mismatch, since their spread over the samples moves no figure by 0.01
 LSB (design notes, "CI over 30 minutes with the drawn SAR DAC"). The figures below
-were printed by `signoff run` in `make test` (`.ci/run` on a clean clone of CIHASH on
-2026-12-21, CITIME in all), where every configuration ends SIGNOFF PASS. The schematic rows of
+were printed by `signoff run` in `make test` (`.ci/run` on a clean clone of f974ba3 on
+2026-12-21, 32 min 10 s in all), where every configuration ends SIGNOFF PASS. The schematic rows of
 the drawn cells come from `signoff sim ... --schematic` on the same cells on 2026-12-21 (not
 run where a cell is empty). Noise of the clocked circuits is an estimate from .noise.
 doc/datasheet.rst has every row with its samples.
 
 | row | limit | source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sndr_post_trim: model, Delta = +-0.4 % trimmed, 3 mismatch samples a corner | 56 dB | model | SNDRT | SNDRS | SNDRF |
-| sndr_post_trim_stretch: the same without mismatch | 59 dB (stretch) | model | **58.92** to 59.24 dB | 59.29 to 59.56 dB | **58.54** to **58.65** dB |
-| trim_accuracy: trim estimate against the capacitor bench's Delta, 3 samples | 0.02 % | model | TRIMT | TRIMS | TRIMF |
-| dnl_stretch: code density at the sample's own Delta, trimmed | 0.5 LSB (stretch) | model | 0.374 LSB | 0.383 LSB | 0.358 LSB |
+| sndr_post_trim: model, Delta = +-0.4 % trimmed, 3 mismatch samples a corner | 56 dB | model | 59.03 to 59.34 dB | 59.38 to 59.71 dB | 58.69 to 58.99 dB |
+| sndr_post_trim_stretch: the same without mismatch | 59 dB (stretch) | model | 59.31 to 59.33 dB | 59.67 to 59.69 dB | **58.87** to 59.01 dB |
+| trim_accuracy: trim estimate against the capacitor bench's Delta, 3 samples | 0.02 % | model | 0.0011 to 0.0018 % | 0.0011 to 0.0047 % | 0.0005 to 0.0016 % |
+| dnl_stretch: code density at the sample's own Delta, trimmed | 0.5 LSB (stretch) | model | 0.154 LSB | 0.171 LSB | 0.173 LSB |
 | model_agreement: residue, eight DC inputs, modes A and B | 0.5 mV | model against extracted core and SAR DAC | 0.160 mV | 0.181 mV | 0.152 mV |
-| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | extracted core and SAR DAC | 0.831 LSB | 0.327 LSB | 1.233 LSB |
+| conversion_typical, conversion_corners: largest code error, eight DC inputs, modes A and B | 1 LSB (typical), 1.5 LSB | extracted core and SAR DAC | 0.316 LSB | 0.675 LSB | 0.316 LSB |
 | supply_current: VDDA, mean over whole conversions | 40 uA (typical) | extracted core and SAR DAC | 19.1 uA | 14.4 uA | 25.5 uA |
 | ota_dc_gain: differential DC gain at the quiescent point | 66 dB | schematic | | | 74.8 dB |
 | | | extracted ota | 82.9 dB | 85.5 dB | 74.9 dB |
 | residue_settling: error after 6 periods of amplify, full-scale step | 0.25 mV | schematic | | | 0.0018 mV |
-| | | extracted core and SAR DAC | 0.0004 mV | 0.0013 mV | 0.0144 mV |
+| | | extracted core and SAR DAC | 0.0007 mV | 0.0009 mV | 0.0138 mV |
 | stability_differential: phase margin, SAR DAC in tracking as load | 60 deg | schematic | 76.0 deg | 81.6 deg | 73.4 deg |
-| | | extracted core and SAR DAC | 71.0 deg | 76.8 deg | 68.2 deg |
+| | | extracted core and SAR DAC | 68.6 deg | 74.6 deg | 65.8 deg |
 | stability_common_mode: phase margin through the SC CMFB | 45 deg | schematic | 84.7 deg | 86.6 deg | 84.6 deg |
-| | | extracted ota, cmfb and SAR DAC | 82.5 deg | 84.9 deg | 82.9 deg |
+| | | extracted ota, cmfb and SAR DAC | 81.3 deg | 84.0 deg | 81.9 deg |
 | bias_startup: time to 90 % of the bias current | 10 us | extracted ota as load | 0.108 us | 0.052 us | 1.45 us |
 | sar_comparator_noise: input-referred, at 85 C | 0.6 mV | schematic | 0.140 mV | 0.167 mV | 0.134 mV |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | RTL with the model | 0, 0 | | |
@@ -63,9 +63,10 @@ doc/datasheet.rst has every row with its samples.
 
 Every binding row is met. signoff/pending holds no row of the sign-off; it lists the parts of
 the plan not built yet (the other cells and the top drawn, background calibration and their
-planted faults) and the simulator's stops on other inputs (below). STRETCHNOTE The supply
-current at slow_cold and fast_hot is the whole-macro bench's figure at those corners in the
-same run (the row judges typical).
+planted faults) and the simulator's stops on other inputs (below). The SNDR stretch row is
+met at typical and slow_cold and missed at fast_hot (58.87 dB to 59.01 dB), and dnl_stretch
+reads 0.15 to 0.17 LSB. The supply current at slow_cold and fast_hot is the whole-macro
+bench's figure at those corners in the same run (the row judges typical).
 
 With the drawn SAR DAC three changes were needed. Its array loads the residue with about 150 fF
 a side more than its schematic, which took the phase margin at fast_hot to 59.6 deg, so the
@@ -103,13 +104,13 @@ bench holds them; mismatch rows give mean +- 3 sigma over 8 samples at every cor
 | sardac_break_before_make: overlap of one bottom plate's gate drives, extracted SAR DAC | 0.3 V | 0.098 V, 0.044 V, 0.159 V |
 | capacitor_delta_nominal: Delta of the drawn core without mismatch | +-0.1 % | +0.014 %, +0.013 %, +0.016 % |
 | capacitor_delta_mismatch: Delta with mismatch | within DELTA_TRIM | -0.184 % to +0.156 % (typical), -0.275 % to +0.196 % (corners) |
-| mdac_offset_mismatch: MDAC offset at VIN | +-16.1 mV | MDACOFF |
-| sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | SAROFF |
-| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | BUDGET |
-| subadc_threshold_high, _low: thresholds less +-VREF/4 | +-60 mV | SUBADC |
+| mdac_offset_mismatch: MDAC offset at VIN | +-16.1 mV | -8.26 to +6.89 mV (typical), -8.54 to +6.97 mV (corners) |
+| sarcomp_offset_mismatch: SAR comparator offset at VIN | +-16.1 mV | -3.24 to +2.21 mV (typical), -3.50 to +2.49 mV (corners) |
+| goal offset_budget_mv: both offsets, means added, sigmas in quadrature | 16.1 mV | 9.25 mV (typical), 9.66 mV (corners) |
+| subadc_threshold_high, _low: thresholds less +-VREF/4 | +-60 mV | -38.8 to +35.3 mV over both thresholds and every corner |
 | sar_comparator_noise_mismatch: noise at each sample's own balance, 85 C | 0.6 mV | up to 0.168 mV |
-| trim_error_forced: the model bench's trim error at Delta = +-0.4 % | 0.02 % | TRIMFORCED |
-| sar_dnl_model: the model's SAR backend alone, extracted SAR DAC, code density | 0.5 LSB | 0.325 LSB (typical) |
+| trim_error_forced: the model bench's trim error at Delta = +-0.4 % | 0.02 % | up to 0.0088 %, 0.0137 % and 0.0059 % at typical, slow_cold and fast_hot |
+| sar_dnl_model: the model's SAR backend alone, extracted SAR DAC, code density | 0.5 LSB | 0.076 LSB (typical) |
 
 The planted faults are each caught by their rows: the SAR DAC's interlock tied off and eight of
 its MSB units left out (both in layout/sardac.py, so that the decks and the characterisation
@@ -127,17 +128,25 @@ and flow bench:
 
 | load | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| VREFP, mean current into the pin | 3.25 uA | 3.00 uA | 3.54 uA |
-| VREFN, mean current out of the pin | 3.25 uA | 3.02 uA | 3.54 uA |
-| VCM, mean current | 0.002 uA | -0.002 uA | 0.006 uA |
-| each input, net charge a conversion after a 350 mV step | 132 fC | 144 fC | 119 fC |
-| each input, charge moved a conversion | 224 fC | 212 fC | 236 fC |
+| VREFP, mean current into the pin | 3.29 uA | 3.04 uA | 3.58 uA |
+| VREFN, mean current out of the pin | 3.29 uA | 3.05 uA | 3.57 uA |
+| VCM, mean current | 0.008 uA | -0.001 uA | 0.017 uA |
+| each input, net charge a conversion after a 350 mV step | 133 fC | 145 fC | 120 fC |
+| each input, charge moved a conversion | 224 fC | 211 fC | 236 fC |
 | logic at 4 MHz, routed, typical Liberty | 45.4 uW (0.28 uW leakage) | | |
 
 The logic's figure assumes the clock at 4 MHz, 0.28 transitions a period on the comparator's
 output and 0.03 on the sub-ADC's, with the trim word, the modes and reset held.
 
-RUNTIMES
+The run took 32 min 10 s on 8 cores (230 CPU-minutes of user time), over its 30-minute aim, and the
+whole-macro bench took 12.6, 13.3 and 11.6 min at typical, slow_cold and fast_hot, over its
+10-minute aim; the agreement bench took 10.4 to 10.8 min. The run is bound by CPU. Every
+characterisation step now runs once for the benches of a corner and sample, so the model, trim
+and agreement benches took 63, 5 and 32 run-minutes against 95, 20 and 30 in the CI run of
+77483d8. The whole-macro deck at reltol 1e-4, which its SAR decisions need, costs about twice
+its CPU at 5e-4, and its four parts then share the cores with every other bench of the corner
+phase. Both run-time aims remain open (design notes, "CI over 30 minutes with the drawn SAR
+DAC").
 
 The whole-macro bench does not yet convert every input. `make adc-inputs` runs three further
 sets of eight inputs at every corner (doc/adc_inputs.rst). In its run of 2026-12-21 on the
