@@ -154,7 +154,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of CIHASH on 2026-12-21 (doc/results.rst, generated from
+figure, from the clean-clone CI run of f974ba3 on 2026-12-21 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
@@ -163,9 +163,8 @@ from their extraction wherever a bench holds them.
 
 .. include:: results.rst
 
-Every binding row is met. The stretch row of 59 dB on SNDR is met at slow_cold and missed at
-typical and fast_hot, where the drawn SAR DAC's weight errors (bits 6 and 7 are 0.37 fF short of
-their binary weight) cost about 0.4 dB.
+Every binding row is met. The stretch row of 59 dB on SNDR is met at typical and slow_cold and
+missed at fast_hot (58.87 dB to 59.01 dB without mismatch).
 
 Simulating the macro
 --------------------
@@ -175,11 +174,11 @@ where a regenerating loop is crossed in a time step longer than its time constan
 comparator's latch deciding from near balance, or the SAR DAC's break-before-make interlocks as
 the reference switches turn on. ngspice 45 raises every Newton iteration limit below 100 to 100
 and retries a failed step from its last iterate, and PSP103 has no voltage limiting, so one
-diverged iterate (NaN) ends the run; `make sarcomp-stop` shows it on the comparator alone. The
-sign-off's own eight inputs convert at every corner. Of nine runs of the project's further
-input sets (`make adc-inputs`, doc/adc_inputs.rst, before the SAR DAC was drawn), three
-stopped. Another reltol or largest step moves the time steps, which can pass one such instant
-and stop at another. The design notes give the trace and what was tried.
+diverged iterate (NaN) ends the run; the design notes give the trace. The whole-macro deck runs
+at reltol 1e-4, which the floating top plates of the SAR DAC need for correct decisions within
+0.8 mV of the trip point, with a largest step of 15 ns. With those settings the sign-off's own
+eight inputs convert at every corner; a largest step of 20, 10 or 5 ns stopped one of the
+twelve runs. ADCINPUTS
 
 Supply current, area and figure of merit
 ----------------------------------------
@@ -191,11 +190,11 @@ Supply current, area and figure of merit
      - value
      - source
    * - analog supply current (VDDA, reference excluded), typical
-     - 19.3 uA (23.1 uW at 1.2 V)
-     - whole-macro bench, extracted core, CI run of 68d55b5
+     - 19.1 uA (22.9 uW at 1.2 V)
+     - whole-macro bench, extracted core and SAR DAC, CI run of f974ba3
    * - the same at slow_cold and fast_hot
-     - 14.5 uA and 25.7 uA
-     - whole-macro bench, extracted core, CI run of 68d55b5
+     - 14.4 uA and 25.5 uA
+     - whole-macro bench, extracted core and SAR DAC, CI run of f974ba3
    * - drawn core (mdac with ota and cmfb), bounding box
      - 20442 um2 (180.8 um x 113.1 um)
      - layout
@@ -206,9 +205,9 @@ Supply current, area and figure of merit
      - 19741 um2 at 37 % utilization
      - flow bench, CI run of 68d55b5
    * - Walden figure of merit, P / (2^ENOB fs), analog supply only
-     - 123 fJ a conversion step
-     - 23.1 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
-       9.56), CI run of 68d55b5
+     - 121 fJ a conversion step
+     - 22.9 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
+       9.56), CI run of f974ba3
 
 The sub-ADC, the comparators, the bias and the steering decode are not drawn yet, so the
 macro's total area is not known. The logic draws 45.4 uW at 4 MHz (below), about twice the
@@ -219,7 +218,7 @@ Loads
 
 The reference, the common-mode source and the input driver are sized by the loads below, from
 the whole-macro bench (mean over whole conversions, the extracted core and SAR DAC) and the flow
-bench of the CI run of CIHASH. Each input's charge is that of a conversion following a 350 mV
+bench of the CI run of f974ba3. Each input's charge is that of a conversion following a 350 mV
 step of VIN; for a step of 30 mV the net charge is 3 fC to 5 fC.
 
 .. list-table::
@@ -230,24 +229,24 @@ step of VIN; for a step of 30 mV the net charge is 3 fC to 5 fC.
      - slow_cold
      - fast_hot
    * - VREFP, mean current into the pin
-     - 3.25 uA
-     - 3.00 uA
-     - 3.54 uA
+     - 3.29 uA
+     - 3.04 uA
+     - 3.58 uA
    * - VREFN, mean current out of the pin
-     - 3.25 uA
-     - 3.02 uA
-     - 3.54 uA
+     - 3.29 uA
+     - 3.05 uA
+     - 3.57 uA
    * - VCM, mean current
-     - 0.002 uA
-     - -0.002 uA
-     - 0.006 uA
+     - 0.008 uA
+     - -0.001 uA
+     - 0.017 uA
    * - each input, net charge a conversion
-     - 132 fC
-     - 144 fC
-     - 119 fC
+     - 133 fC
+     - 145 fC
+     - 120 fC
    * - each input, charge moved a conversion
      - 224 fC
-     - 212 fC
+     - 211 fC
      - 236 fC
    * - logic at 4 MHz (routed, typical Liberty)
      - 45.4 uW, of it 0.28 uW leakage

@@ -220,9 +220,10 @@ Findings
 Findings on the built specification
 -----------------------------------
 
-R23, R24, R26, R27, R28 and R33 are mended, R25 is traced to the simulator and stands open, and
-R29 to R32 wait for their parts. Each open one stands in signoff/pending under the key named in
-the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
+R23, R24, R27, R28 and R33 are mended. R25 is traced to the simulator and stands open. R26's
+savings are in, but CI and the whole-macro bench remain over their time aims. R29 to R32 wait
+for their parts. Each open one stands in signoff/pending under the key named in
+the last column. Figures marked CI come from the clean-clone CI run of f974ba3.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +254,7 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
        residue after 40 periods beside its 10-period value.
      - model_agreement (CI). The SAR decisions at fast_hot's code edges came from the whole-
        macro deck's reltol (R26 and design notes, "SAR decisions at reltol 5e-4"), and
-       conversion_corners reads CONVFH at fast_hot (CI).
+       conversion_corners reads 0.316 LSB at fast_hot (CI).
    * - R25
      - The whole-macro bench stopped on 'timestep too small' with the deck's second set of
        inputs at typical, 25 ns into a SAR strobe.
@@ -278,7 +279,8 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
        notes, "CI over 30 minutes with the drawn SAR DAC"). The whole-macro bench runs as four
        parts side by side, two inputs each ("Whole-macro run time"), which pays for its reltol
        of 1e-4.
-     - The run times of CI in the README (CI).
+     - Open. CI took 32 min 10 s and the whole-macro bench 11.6 to 13.3 min a corner (CI);
+       the README gives the run times.
    * - R27
      - The datasheet lacks the reference and input loads and the logic's power.
      - integration
@@ -309,7 +311,7 @@ the last column. Figures marked CI come from the clean-clone CI run of CIRUN.
        their bit's weight. The drawn array added some 150 fF a side, which took fast_hot to
        59.6 deg, and the OTA's nulling resistors went from 13 to 26 kohm. The array's gap
        shield later added about 200 fF a side of bottom-plate load, and the margin reads
-       STBFH deg at fast_hot (CI).
+       65.8 deg at fast_hot (CI).
      - stability_differential and residue_settling on the extracted core and SAR DAC (CI).
 
 Budgets after R11
