@@ -72,8 +72,8 @@ adc-inputs: setup layout
 		-j 3 --out build/adc_inputs
 	$(VENV)/bin/python benches/adc_inputs.py build/adc_inputs
 
-# the sar comparator alone at typical, strobed near balance, which stops the simulator in
-# under a second (design notes)
+# the sar comparator alone at typical, strobed near balance for 300 us; it stopped the simulator
+# in under a second before the comparator's tail was changed, and now runs through (design notes)
 SPICE_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 sarcomp-stop:
 	mkdir -p build/sarcomp_stop

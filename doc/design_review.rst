@@ -262,7 +262,7 @@ the last column. Figures marked CI come from the clean-clone CI run of f974ba3.
      - Traced to the simulator: ngspice 45 raises every iteration limit below 100 to 100 and
        retries a failed step from its last iterate, and the kit's PSP103 has no voltage
        limiting, so a latch regenerating across a long step drives Newton to NaN for good
-       (design notes, "Near-balance stop traced to the simulator", `make sarcomp-stop`). The
+       (design notes, "Near-balance stop traced to the simulator"). The
        SAR comparator's tail no longer takes the clock, which ends its kick above the supply
        and thins the stops, and the SAR DAC's delay edge is squared. The whole-macro deck runs
        at reltol 1e-4 with a largest step of 15 ns, with which the bench's own inputs convert

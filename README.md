@@ -156,8 +156,9 @@ small' 29 ns to 49 ns after a SAR strobe, and the other six converted within 0.9
 to 9.9 min each. The stop is the simulator's: ngspice 45 raises every Newton iteration limit
 below 100 to 100 and retries a failed time step from its last iterate, and the kit's PSP103 has
 no voltage limiting, so a latch that regenerates across a step longer than its time constant
-drives Newton to NaN, from which no smaller step recovers. `make sarcomp-stop` shows it on the
-SAR comparator alone in about 1.5 s. The same hazard stopped the whole-macro bench with the
+drives Newton to NaN, from which no smaller step recovers. `make sarcomp-stop` showed it on the
+SAR comparator alone in about 1.5 s before the comparator's tail was changed, and now runs
+through its 300 us (2026-12-21). The same hazard stopped the whole-macro bench with the
 drawn SAR DAC at the turn-on of its reference switches, whose interlocks are regenerative
 loops too, and two of the mismatch decks near their trip points; the changes that avoided
 those stops are in the design notes, and the item stands in signoff/pending with a reason
@@ -190,7 +191,7 @@ Other targets, whose results are recorded in doc/ (failures too):
 | `make crossed` | runs the short benches at the crossed corners into doc/crossed_corners.rst |
 | `make adc-mismatch` | converts at three mismatch samples into doc/adc_mismatch.rst |
 | `make adc-inputs` | converts the deck's three further sets of eight inputs at every corner into doc/adc_inputs.rst |
-| `make sarcomp-stop` | strobes the SAR comparator alone near balance until ngspice stops (design notes) |
+| `make sarcomp-stop` | strobes the SAR comparator alone near balance for 300 us and prints where ngspice stopped, if it did (design notes) |
 | `make model-sim` | builds the real-number model with the RTL in Verilator (build/model/) |
 | `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
 | `make flow` | the logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners |
