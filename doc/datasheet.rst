@@ -154,29 +154,31 @@ Performance
 -----------
 
 The table gives every row of the sign-off at each corner, with its limit and the source of its
-figure, from the clean-clone CI run of 68d55b5 on 2026-12-20 (doc/results.rst, generated from
+figure, from the clean-clone CI run of f974ba3 on 2026-12-21 (doc/results.rst, generated from
 that run's values by ikatrim/results.py). Where a row runs mismatch samples the range covers
 them; SNDR rows give one value for Delta = +0.4 % and one for -0.4 %. The corners are typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors at their high
-extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme).
+extreme) and fast_hot (ff, 1.32 V, 85 C, low extreme). The core and the SAR DAC are simulated
+from their extraction wherever a bench holds them.
 
 .. include:: results.rst
 
 Every binding row is met. The stretch row of 59 dB on SNDR is met at typical and slow_cold and
-missed at fast_hot, where one sign of Delta gives 58.99 dB.
+missed at fast_hot (58.87 dB to 59.01 dB without mismatch).
 
 Simulating the macro
 --------------------
 
 A transient of the macro in ngspice with the kit's PSP models can stop on 'timestep too small'
-a few tens of nanoseconds after a SAR strobe, when the SAR comparator decides from near
-balance. Three of the six runs of the project's further input sets stopped this way
-(`make adc-inputs` on the extracted core and the other cells' schematics, doc/adc_inputs.rst,
-2026-12-21), while the sign-off's own eight inputs
-convert at every corner. Newton's iteration diverges to NaN while the latch regenerates, and
-ngspice retries every smaller step from that solution. Another reltol or largest step takes
-other time steps, which can pass that instant and stop at another. The design notes give the
-trace and what was tried.
+where a regenerating loop is crossed in a time step longer than its time constant: the SAR
+comparator's latch deciding from near balance, or the SAR DAC's break-before-make interlocks as
+the reference switches turn on. ngspice 45 raises every Newton iteration limit below 100 to 100
+and retries a failed step from its last iterate, and PSP103 has no voltage limiting, so one
+diverged iterate (NaN) ends the run; the design notes give the trace. The whole-macro deck runs
+at reltol 1e-4, which the floating top plates of the SAR DAC need for correct decisions within
+0.8 mV of the trip point, with a largest step of 15 ns. With those settings the sign-off's own
+eight inputs convert at every corner; a largest step of 20, 10 or 5 ns stopped one of the
+twelve runs. ADCINPUTS
 
 Supply current, area and figure of merit
 ----------------------------------------
@@ -188,25 +190,71 @@ Supply current, area and figure of merit
      - value
      - source
    * - analog supply current (VDDA, reference excluded), typical
-     - 19.3 uA (23.1 uW at 1.2 V)
-     - whole-macro bench, extracted core, CI run of 68d55b5
+     - 19.1 uA (22.9 uW at 1.2 V)
+     - whole-macro bench, extracted core and SAR DAC, CI run of f974ba3
    * - the same at slow_cold and fast_hot
-     - 14.5 uA and 25.7 uA
-     - whole-macro bench, extracted core, CI run of 68d55b5
+     - 14.4 uA and 25.5 uA
+     - whole-macro bench, extracted core and SAR DAC, CI run of f974ba3
    * - drawn core (mdac with ota and cmfb), bounding box
      - 20442 um2 (180.8 um x 113.1 um)
+     - layout
+   * - drawn SAR DAC (both arrays, switches and drivers), bounding box
+     - 25448 um2 (162.0 um x 157.1 um)
      - layout
    * - logic, standard cells after the stock flow
      - 19741 um2 at 37 % utilization
      - flow bench, CI run of 68d55b5
    * - Walden figure of merit, P / (2^ENOB fs), analog supply only
-     - 123 fJ a conversion step
-     - 23.1 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
-       9.56), CI run of 68d55b5
+     - 121 fJ a conversion step
+     - 22.9 uW, 59.3 dB of post-trim SNDR at typical from the model without mismatch (ENOB
+       9.56), CI run of f974ba3
 
-The SAR DAC, the sub-ADC, the comparators, the bias and the steering decode are not drawn yet,
-so the macro's total area is not known. The logic's and the reference's currents were not
-simulated.
+The sub-ADC, the comparators, the bias and the steering decode are not drawn yet, so the
+macro's total area is not known. The logic draws 45.4 uW at 4 MHz (below), about twice the
+analog supply's power, which the figure of merit leaves out.
+
+Loads
+-----
+
+The reference, the common-mode source and the input driver are sized by the loads below, from
+the whole-macro bench (mean over whole conversions, the extracted core and SAR DAC) and the flow
+bench of the CI run of f974ba3. Each input's charge is that of a conversion following a 350 mV
+step of VIN; for a step of 30 mV the net charge is 3 fC to 5 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VREFP, mean current into the pin
+     - 3.29 uA
+     - 3.04 uA
+     - 3.58 uA
+   * - VREFN, mean current out of the pin
+     - 3.29 uA
+     - 3.05 uA
+     - 3.57 uA
+   * - VCM, mean current
+     - 0.008 uA
+     - -0.001 uA
+     - 0.017 uA
+   * - each input, net charge a conversion
+     - 133 fC
+     - 145 fC
+     - 120 fC
+   * - each input, charge moved a conversion
+     - 224 fC
+     - 211 fC
+     - 236 fC
+   * - logic at 4 MHz (routed, typical Liberty)
+     - 45.4 uW, of it 0.28 uW leakage
+     -
+     -
+
+The logic's power assumes the clock at 4 MHz, 0.28 transitions a period on the comparator's
+output and 0.03 on each sub-ADC output, with the trim word, the modes and reset held.
 
 Plots
 -----
@@ -232,3 +280,11 @@ Plots
 
    The drawn core: C1 and C2 arrays in common centroid with dummy rings at the sides, ota and
    cmfb on the axis, switches below (`make layout-png`).
+
+.. figure:: sardac_layout.png
+
+   The drawn SAR DAC: each side's 256 units of 1.15 um cmim on a 3.2 um pitch in a 16 x 16
+   array inside a ring of dummy units, every bit in common centroid about the array's centre,
+   bottom-plate tracks on Metal3 under the plates, a vssa shield on Metal4 under every gap
+   between the plates and the top plates joined on TopMetal1; the two arrays mirrored about
+   the bit slices, with the shared and top-plate slices above (`make layout-png`).

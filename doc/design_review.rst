@@ -220,8 +220,10 @@ Findings
 Findings on the built specification
 -----------------------------------
 
-None is mended yet. Each waits for its part or run, which stands in signoff/pending under the
-key named in the last column; R25's cause is found and written in the design notes.
+R23, R24, R27, R28 and R33 are mended. R25 is traced to the simulator and stands open. R26's
+savings are in, but CI and the whole-macro bench remain over their time aims. R29 to R32 wait
+for their parts. Each open one stands in signoff/pending under the key named in
+the last column. Figures marked CI come from the clean-clone CI run of f974ba3.
 
 .. list-table::
    :header-rows: 1
@@ -236,43 +238,61 @@ key named in the last column; R25's cause is found and written in the design not
      - The corner offset and threshold rows run samples 1 to 3, whose spread is eight times
        smaller than that of eight samples at typical.
      - own rows, offset budget
-     - Eight samples at every corner for those decks, and the corner budget on them.
-     - Open (offset-samples-corners).
+     - Eight samples at every corner for mdac_offset, sarcomp_offset and subadc_thresholds,
+       and offset_budget_corners_mv on them. The threshold deck stopped once in 24 runs and
+       runs at reltol 5e-5 (design notes).
+     - The *_corners rows and offset_budget_corners_mv (CI).
    * - R24
      - At fast_hot the residue is 0.15 % short of the capacitor ratio and the model carries a
        third of it.
      - margin (agreement, conversion)
-     - Find the cause and mend it in the circuit, or carry it in the model.
-     - Open (stage-gain-fast-hot).
+     - Traced with hold decks of 48 periods to a charge that the reset switches leave on the
+       floating summing nodes as phi1e falls, which grows with the sampled input (design
+       notes, "Residue short of the capacitor ratio at fast_hot"). It is physics of the
+       sampling network, so the model carries it (sampling_slope, from benches/char/
+       sampling.sp). The agree deck samples for 8.5 periods, and the settling bench prints the
+       residue after 40 periods beside its 10-period value.
+     - model_agreement (CI). The SAR decisions at fast_hot's code edges came from the whole-
+       macro deck's reltol (R26 and design notes, "SAR decisions at reltol 5e-4"), and
+       conversion_corners reads 0.316 LSB at fast_hot (CI).
    * - R25
      - The whole-macro bench stopped on 'timestep too small' with the deck's second set of
        inputs at typical, 25 ns into a SAR strobe.
      - main function cannot run
-     - Cause found, not mended. Newton's iteration diverges to NaN in the SAR comparator's
-       regenerating latch and ngspice retries every smaller step from it (design notes,
-       "Whole-macro run stopped in a near-balance decision"). No solver setting or cell
-       change that was tried removes it, and a second transient after a stop leaves the
-       bench's rows unmeasured in signoff.
-     - Open (adc-inputs). `make adc-inputs` runs the second set and a third (inputs beside
-       the sub-ADC thresholds and on the SAR's major carries) at every corner and records
-       them, stops too, in doc/adc_inputs.rst.
+     - Traced to the simulator: ngspice 45 raises every iteration limit below 100 to 100 and
+       retries a failed step from its last iterate, and the kit's PSP103 has no voltage
+       limiting, so a latch regenerating across a long step drives Newton to NaN for good
+       (design notes, "Near-balance stop traced to the simulator"). The
+       SAR comparator's tail no longer takes the clock, which ends its kick above the supply
+       and thins the stops, and the SAR DAC's delay edge is squared. The whole-macro deck runs
+       at reltol 1e-4 with a largest step of 15 ns, with which the bench's own inputs convert
+       at every corner; 20, 10 and 5 ns each stopped one of its twelve runs.
+     - Open (adc-inputs, with a reason starting 'tool:'). `make adc-inputs` records three
+       further sets at every corner, stops included, in doc/adc_inputs.rst.
    * - R26
      - The whole-macro bench and CI sit at their time limits before more is drawn.
      - run time
-     - CPU savings at their causes before the SAR DAC's extraction is added.
-     - Open, with layout-sardac.
+     - The model chain: mdac_offset's reset periods, the tracking deck's step, the density
+       sine only in the run without mismatch, every characterisation step run once for the
+       benches of a corner and sample, and the settling deck once a corner on the circuit
+       without mismatch, as do the other steps whose sample spread moves no figure (design
+       notes, "CI over 30 minutes with the drawn SAR DAC"). The whole-macro bench runs as four
+       parts side by side, two inputs each ("Whole-macro run time"), which pays for its reltol
+       of 1e-4.
+     - Open. CI took 32 min 10 s and the whole-macro bench 11.6 to 13.3 min a corner (CI);
+       the README gives the run times.
    * - R27
      - The datasheet lacks the reference and input loads and the logic's power.
      - integration
-     - The adc bench prints the reference currents and input charge, the flow bench the
-       logic's power.
-     - Open (datasheet-loads).
+     - The adc bench prints the mean currents of VREFP, VREFN and VCM and each input's
+       charge a conversion, the flow bench the logic's power at 4 MHz with its activity.
+     - The datasheet's table of loads (CI).
    * - R28
      - Faults that patch a drawn cell's schematic stop reaching the decks.
      - check cannot fail
-     - Aim such faults at the layout scripts.
-     - Open, with layout-sardac (the two sardac faults still patch its schematic, which the
-       decks simulate while it is not drawn).
+     - The SAR DAC's interlock and MSB faults patch layout/sardac.py. A unit on the wrong bit
+       line is a third fault, caught by sardac's LVS.
+     - The faults groups of ikatrimadc and sardac (CI).
    * - R29, R30, R31
      - The planned dither bit is the next conversion's mode, a loop on the rounded output
        parks up to 0.2 % from Delta, and 2^16 conversions cannot reach 0.02 %.
@@ -287,8 +307,12 @@ key named in the last column; R25's cause is found and written in the design not
    * - R33
      - The stability deck's SAR load is one lumped capacitor a side, half the real load.
      - binding row (stability)
-     - The deck holds the sardac itself in tracking.
-     - Open (stb-sardac-load).
+     - The deck holds the sardac itself in tracking, and its tracking switches scale with
+       their bit's weight. The drawn array added some 150 fF a side, which took fast_hot to
+       59.6 deg, and the OTA's nulling resistors went from 13 to 26 kohm. The array's gap
+       shield later added about 200 fF a side of bottom-plate load, and the margin reads
+       65.8 deg at fast_hot (CI).
+     - stability_differential and residue_settling on the extracted core and SAR DAC (CI).
 
 Budgets after R11
 -----------------
