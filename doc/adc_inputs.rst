@@ -8,8 +8,8 @@ core's and SAR DAC's extractions and the other cells' schematics. Set 1 holds fo
 within 3.5 mV of the sub-ADC thresholds, set 2 inputs beside the thresholds and on the
 SAR's major carries, and set 3 inputs within 0.3 mV of the SAR's further carries (S = 64,
 192, 288, 320 and 448) under every sub-ADC decision. Errors are in LSB' (1.042 mV at
-VIN), and the time is the wall time of a run.
-A run that stopped reads 'stopped', with the part that stopped and the simulator's message.
+VIN), and the time is the wall time of a run. A run that stopped reads 'stopped', with
+the part that stopped and the simulator's message.
 
 .. list-table::
    :header-rows: 1

@@ -178,7 +178,9 @@ diverged iterate (NaN) ends the run; the design notes give the trace. The whole-
 at reltol 1e-4, which the floating top plates of the SAR DAC need for correct decisions within
 0.8 mV of the trip point, with a largest step of 15 ns. With those settings the sign-off's own
 eight inputs convert at every corner; a largest step of 20, 10 or 5 ns stopped one of the
-twelve runs. ADCINPUTS
+twelve runs. Of the nine runs of the project's further input sets (`make adc-inputs`,
+doc/adc_inputs.rst), two stopped: set 1 at fast_hot 47 ns after a SAR strobe and set 2 at
+typical in the reset phase. The other seven converted within 0.641 LSB'.
 
 Supply current, area and figure of merit
 ----------------------------------------

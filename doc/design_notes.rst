@@ -860,3 +860,7 @@ SAR decisions at reltol 5e-4
    slow_cold and fast_hot (runs by hand of the bench's own part decks, 24 runs side by side),
    and the deck keeps that step. This is the simulator's hazard of "Near-balance stop traced
    to the simulator": these settings avoid it on the bench's own inputs and do not remove it.
+   `make adc-inputs` with the same settings on the cells of f974ba3 stopped in two of its nine
+   runs, set 1 at fast_hot in part 1 at 9.42 us (47 ns after the seventh strobe of its first
+   conversion) and set 2 at typical in part 0 at 3.93 us, in the reset phase, and the other
+   seven converted within 0.641 LSB' (doc/adc_inputs.rst).

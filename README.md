@@ -150,12 +150,12 @@ DAC").
 
 The whole-macro bench does not yet convert every input. `make adc-inputs` runs three further
 sets of eight inputs at every corner (doc/adc_inputs.rst). In its run of 2026-12-21 on the
-cells of 547612e (extracted core, the SAR DAC from its schematic, the comparator's tail before
-its change) set 1 at slow_cold, set 2 at typical and set 3 at slow_cold stopped on 'timestep too
-small' 29 ns to 49 ns after a SAR strobe, and the other six converted within 0.994 LSB' in 8.0
-to 9.9 min each. The stop is the simulator's: ngspice 45 raises every Newton iteration limit
-below 100 to 100 and retries a failed time step from its last iterate, and the kit's PSP103 has
-no voltage limiting, so a latch that regenerates across a step longer than its time constant
+cells of f974ba3, set 1 at fast_hot stopped on 'timestep too small' 47 ns after a SAR strobe
+and set 2 at typical in the reset phase before its first conversion, and the other seven
+converted within 0.641 LSB' in 8.0 to 9.7 min each (three runs of four parts side by side).
+The stop is the simulator's: ngspice 45 raises every Newton iteration limit below 100 to 100
+and retries a failed time step from its last iterate, and the kit's PSP103 has no voltage
+limiting, so a latch that regenerates across a step longer than its time constant
 drives Newton to NaN, from which no smaller step recovers. `make sarcomp-stop` showed it on the
 SAR comparator alone in about 1.5 s before the comparator's tail was changed, and now runs
 through its 300 us (2026-12-21). The same hazard stopped the whole-macro bench with the
