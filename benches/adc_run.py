@@ -1,4 +1,4 @@
-"""Runs the whole-macro deck as two parts side by side and prints the bench's figures."""
+"""Runs the whole-macro deck as parts side by side and prints the bench's figures."""
 
 import os
 import pathlib

@@ -763,7 +763,8 @@ Trim accuracy with the drawn SAR DAC
    (sar_dnl_model 0.325 LSB against 0.080 LSB on the schematic). The trim row was met before
    the SAR DAC's extraction entered the decks, so it was not put in signoff/pending. The cause
    was traced to the array's unequal units and mended in the layout (SAR DAC units coupled
-   unequally to the top plate).
+   unequally to the top plate). In the clean-clone CI run of f974ba3 trim_accuracy read up to
+   0.0047 % and trim_error_forced up to 0.0137 %.
 
 CI over 30 minutes with the drawn SAR DAC
    The clean-clone CI run of 77483d8 took 33 min 28 s. Its run folders show where the model
