@@ -266,12 +266,12 @@ Plots
    Spectrum of DOUT[11:0] after trim at Delta = +0.4 % and -0.4 %, model at typical,
    2^14 samples of a full-scale sine at fs/sqrt(101), Kaiser window with beta 20
    (`make plots` on the model bench's characterisation at typical with the cells of
-   f84e141, 2026-12-20).
+   f974ba3, the extracted core and SAR DAC, 2026-12-21: 59.34 dB and 59.27 dB).
 
 .. figure:: dnl_inl.png
 
    DNL and INL of DOUT[11:2] from a code-density test of 2^17 samples after trim, model at
-   typical with its own Delta (`make plots`, same characterisation).
+   typical with its own Delta (`make plots`, same characterisation: 0.165 LSB and 0.169 LSB).
 
 .. figure:: residue_transfer.png
 
