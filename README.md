@@ -145,8 +145,10 @@ characterisation step now runs once for the benches of a corner and sample, so t
 and agreement benches took 63, 5 and 32 run-minutes against 95, 20 and 30 in the CI run of
 77483d8. The whole-macro deck at reltol 1e-4, which its SAR decisions need, costs about twice
 its CPU at 5e-4, and its four parts then share the cores with every other bench of the corner
-phase. Both run-time aims remain open (design notes, "CI over 30 minutes with the drawn SAR
-DAC").
+phase. A second clean-clone CI run, of 16bfadd (the same circuits and benches, with the
+documents), ended SIGNOFF PASS on all five configurations after 30 min 4 s, with the
+whole-macro bench at 12.8, 13.0 and 11.1 min. Both run-time aims remain open (design notes,
+"CI over 30 minutes with the drawn SAR DAC").
 
 The whole-macro bench does not yet convert every input. `make adc-inputs` runs three further
 sets of eight inputs at every corner (doc/adc_inputs.rst). In its run of 2026-12-21 on the
