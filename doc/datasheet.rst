@@ -40,18 +40,21 @@ Pins
      - logic supply, same range
    * - VREFP, VREFN, VCM
      - input
-     - 0.85 V, 0.35 V and 0.6 V from the board or a reference buffer; about 2 pF of on-chip
-       decoupling each
+     - 0.85 V, 0.35 V and 0.6 V from the board or a reference buffer, ramped together with
+       VDDA, never applied before it; about 2 pF of on-chip decoupling each
    * - VINP, VINN
      - input
-     - 1 V peak-to-peak differential about VCM
+     - 1 V peak-to-peak differential about VCM, driven through at most 1 kohm a side (the
+       source of the whole-macro bench); 100 kohm a side was seen to fail at fast_hot, in a
+       run outside the project's benches
    * - CLK
      - input
      - 4 MHz, 50 % duty cycle
    * - RST_N
      - input
-     - asynchronous reset, active low, held for at least 9 clock periods once the supplies
-       are up (the whole-macro bench releases it 8.75 periods after a 1 us supply ramp)
+     - asynchronous reset, active low, held low for at least 9 clock periods once VDDA and
+       the references are up (the whole-macro bench ramps the supplies and references together
+       over 1 us and releases it 8.75 periods after the ramp)
    * - TRIM_MODE
      - input
      - 1: a 14-bit LFSR picks the CFCS mode of every conversion
@@ -120,12 +123,19 @@ falling clock edge. Every phase is made by the logic.
      - sampling (phi1e) of the next input on C1 and C2; VIN is sampled at 15.5
    * - 15.0
      - sub-ADC decision on the next input
+   * - 16.0
+     - phi1 falls and the input switches open; VIN must be held from 15.5 until here
    * - 1.0 of the next frame
      - DOUT, TEST_OUT and DVALID (high for one period)
 
+A full-scale step of VIN between 15.5 and 16.0 was seen to corrupt the conversion at fast_hot,
+in a run outside the project's benches.
+
 The latency from the sampling instant to the rise of DVALID is 17.5 periods (4.375 us). While
 RST_N is low the logic alternates phi1 and phi2 every period, which charges the
-switched-capacitor CMFB. The first conversion after reset gives no DVALID.
+switched-capacitor CMFB. The first conversion after reset gives no DVALID. With the references
+applied before VDDA, the first conversion with DVALID after a reset of 9.75 periods was seen to
+fail at slow_cold, in a run outside the project's benches.
 
 Production trim
 ---------------

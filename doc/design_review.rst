@@ -313,6 +313,13 @@ the last column. Figures marked CI come from the clean-clone CI run of f974ba3.
        shield later added about 200 fF a side of bottom-plate load, and the margin reads
        65.8 deg at fast_hot (CI).
      - stability_differential and residue_settling on the extracted core and SAR DAC (CI).
+   * - R34
+     - References up before VDDA, VIN stepping between 15.5 and 16.0, or 100 kohm sources fail
+       conversions.
+     - datasheet
+     - The datasheet asks for reference sequencing, VIN held until 16.0 and at most 1 kohm a
+       side.
+     - No bench runs these cases.
 
 Budgets after R11
 -----------------
